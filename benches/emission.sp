@@ -1,0 +1,17 @@
+* alphashunt supply current over load current
+.include ../cells/alphashunt_core.spice
+.include ../cells/alphashunt.spice
+.include frontend.inc
+
+XDUT VIN VOUT VREF IREF 0 alphashunt
+
+.save i(VSUP) i(VLOAD)
+.control
+alter IMIRROR ac = 1
+ac dec 20 1e5 100meg
+let emission = db(i(VSUP)/i(VLOAD))
+meas ac emission_max_db max emission from=1e6 to=100e6
+meas ac emission_1mhz_db find emission at=1e6
+meas ac emission_10mhz_db find emission at=10e6
+.endc
+.end

@@ -1,0 +1,48 @@
+* alphashunt loop gains by double injection
+.include frontend.inc
+
+* alphashunt from its blocks, opened at FB and at SENSE
+XSOURCE VIN GATE VOUT source
+XGM VIN VOUT 0 SENSEGM REF GATE current_gm
+XSHUNT VOUT G SENSE REF IREF 0 shunt
+XOTA VOUT 0 VREF FBOTA G REF voltage_ota
+XCOUT VOUT 0 output_cap
+XDIVIDER VOUT FBDIVIDER 0 divider
+XSTARTUP VIN VOUT GATE SENSE REF 0 startup
+
+* voltage loop break, divider side JVY, OTA side JVX
+VVY JVY FBDIVIDER 0
+VVINJ JVY JVX dc 0 ac 0
+VVX JVX FBOTA 0
+IVINJ 0 JVX dc 0 ac 0
+
+* current loop break, sense diode side JCY, transconductor side JCX
+VCY JCY SENSE 0
+VCINJ JCY JCX dc 0 ac 0
+VCX JCX SENSEGM 0
+ICINJ 0 JCX dc 0 ac 0
+
+.save v(JVY) v(JVX) i(VVY) i(VVX) v(JCY) v(JCX) i(VCY) i(VCX)
+.control
+* inject voltage, then current, in each loop with the other closed
+alter VVINJ ac = 1
+ac dec 10 1 100meg
+let tv = -v(JVY)/v(JVX)
+alter VVINJ ac = 0
+alter IVINJ ac = 1
+ac dec 10 1 100meg
+let ti = i(VVY)/i(VVX)
+let tv = ac1.tv
+wrdata loop_voltage.txt tv ti
+alter IVINJ ac = 0
+alter VCINJ ac = 1
+ac dec 10 1 100meg
+let tv = -v(JCY)/v(JCX)
+alter VCINJ ac = 0
+alter ICINJ ac = 1
+ac dec 10 1 100meg
+let ti = i(VCY)/i(VCX)
+let tv = ac3.tv
+wrdata loop_current.txt tv ti
+.endc
+.end

@@ -1,0 +1,17 @@
+* alphashunt supply rejection
+.include ../cells/alphashunt_core.spice
+.include ../cells/alphashunt.spice
+.include frontend.inc
+
+XDUT VIN VOUT VREF IREF 0 alphashunt
+
+.save v(VOUT)
+.control
+alter VSUP ac = 1
+ac dec 20 1 100meg
+let psr = -db(v(VOUT))
+meas ac psr_min_db min psr from=1 to=100e6
+meas ac psr_1mhz_db find psr at=1e6
+meas ac psr_dc_db find psr at=1
+.endc
+.end

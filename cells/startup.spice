@@ -1,0 +1,42 @@
+* Start-up and starvation guard
+.subckt startup VIN VOUT GATE SENSE REF GND
+
+* cascode bias from VIN alone
+XMU1 VU1 GND VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series give 0.3 uA to 1.5 uA with no bias from VOUT or REF
+XMU2 VU2 GND VU1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ bias segment
+XMU3 VU3 GND VU2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ bias segment
+XMU4 VB GND VU3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ bias segment
+XMV1 VB VB VBM GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ two diodes put VB near 1.7 V whatever VIN
+XMV2 VBM VBM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ bias diode
+
+* enable pull-up, 0.5 uA from REF
+XMRB1 RB1 REF GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ two REF units in series, 0.5 uA
+XMRB2 RB2 REF RB1 GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ REF unit
+XMCB PU VB RB2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode from VB, so the REF units stay below 1 V
+XMPUD PU PU VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ mirror diode
+XMPUM EN PU VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 0.5 uA into EN at any VIN
+
+* enable clamp
+XMC1 EN EN EC GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ two diodes hold EN near 1.8 V, so the pull-down cascodes keep the 1.8 V sink below 1 V
+XMC2 EC EC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ clamp diode
+
+* release when VOUT is up and the shunt is fed
+XMOK EN OK ED GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ switch, sized to sink far more than the pull-up
+XMD1 ED VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ square law at W/L 1/48 puts the release near 1.55 V of VOUT at 0.5 uA
+
+* GATE pull-down, shared with the M1 replica
+XMPD GATE EN Y GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ takes what the replica leaves of the 3 uA sink, so M1 stops near 7 mA
+XMRP Y GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.94 l=4 nf=1 ad=0.27 as=0.27 pd=2.5 ps=2.5 $ W/L 1/2340 of M1, so 3 uA here is 7 mA there, 6.6 mA to 7.2 mA over corners and VIN
+XMYC Y EN Z GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode, holds the sink's drain below 1 V when the replica lifts Y to VIN
+XMRF Z REF GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ three REF units, 3 uA
+
+* shunt current comparator
+XMB1 PB REF GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ one REF unit, 1 uA
+XMB2 PB PB VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.2 ps=5.2 $ two 0.5 uA units
+XMT X PB VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ 0.5 uA against the sense copy, so the guard trips at 5 % of 250 uA
+XMH H PB VOUT VOUT sky130_fd_pr__pfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.7 ps=7.7 $ 1.5 uA more while starved, so the guard lets go at 20 %
+XMHS X OK H VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ hysteresis switch
+XMST X SENSE GND GND sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ same as the sense diode, so it copies the sensed 10 uA
+XMIP OK X VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ inverter, OK high while the shunt is fed
+XMIN OK X GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ inverter
+.ends

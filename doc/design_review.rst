@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later from the
+plan and the specification alone. Each finding below gives the failing case,
+its severity, the fix, and the row, bench or check that now covers it. Rows
+named here are rows of ``signoff/alphashunt.toml`` or of the locked limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M1's output admittance was missing from the rejection and emission
+       budgets. With L = 0.5 um, gds1 alone brings rejection at the voltage
+       loop's resonance down to 20 to 26 dB at 1 mA.
+     - blocker
+     - M1 is drawn at L = 2 um and W = 1100 um. Its gds is 53 uS at 1.35 mA
+       and 0.23 mS at 5.35 mA (tt, operating point).
+     - Rows psr, emission, main_tt and main
+   * - R2
+     - Start-up overshoot above the thin-oxide rating when VOUT first reaches
+       1.8 V with M2 cut off and the OTA slewing.
+     - blocker
+     - An active clamp holds G below VOUT less the Vsg of M2 at 50 uA. The
+       start-up pull-down is shared with a replica of M1, so its pull fades
+       as M1 approaches 7 mA, and it stops once VOUT passes about 1.55 V.
+     - Own row vout_peak on the startup bench, every corner, 0 and 5 mA,
+       0 and 200 pF
+   * - R3
+     - The current loop's crossover spreads about 8 to 1 over load and
+       corners, so a 25 uA/us load ramp empties the shunt.
+     - major
+     - The starvation guard (trip at 5 %, release at 20 %) adds its pull to
+       TA1's when the shunt starves. The ramp bench measures the least shunt
+       current.
+     - Own rows ramp_shunt and ramp_deviation at tt. The extremes are pending.
+   * - R4
+     - Budget arithmetic of M1, CDEC and the gate node.
+     - major
+     - M1 sized at the hot corner, CDEC of 28 units (45 pF at low
+       capacitance).
+     - The dc and psr benches at the crossings, outside CI (stage 2)
+   * - R5
+     - Shunt-current spread under 3-sigma mismatch empties the shunt on a
+       150 uA step.
+     - major
+     - TA1 branches of 1 uA or less with input and mirror devices of
+       100 um2 or more.
+     - A step row with 30 mismatch samples at ss_cold (stage 2, pending)
+   * - R6
+     - REF cannot bias the VIN-domain blocks directly.
+     - major
+     - Every REF branch that ends in the VIN domain has an nfet_g5v0d10v5
+       cascode, gated from VOUT in TA1 and from the clamped enable node in
+       the start-up.
+     - Own rows overstress_1v8 and overstress_5v, every corner
+   * - R7
+     - Reference faults lock or overstress the regulator.
+     - major
+     - The start-up senses VOUT itself and biases its enable from VIN alone.
+       The REF-loss pull-up and the VREF pull-down come in stage 2.
+     - Reference-fault bench (stage 2, pending)
+   * - R8
+     - M2's gate capacitance weakens the follower.
+     - minor
+     - CG of six units (11 pF), over five times the gate capacitance of M2.
+     - Row emission

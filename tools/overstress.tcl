@@ -1,0 +1,87 @@
+#!/usr/bin/env tclsh
+# Operating-point overstress check
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+measure::main overstress {
+    # Check the command line and the sign-off environment
+    if {[llength $argv] != 1} {
+        measure::fail "usage: tclsh tools/overstress.tcl CIRCUIT\
+            (prints margin_1v8 and margin_5v, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set)"
+    }
+    set circuit [file normalize [lindex $argv 0]]
+    if {![file isfile $circuit]} {
+        measure::fail "no such circuit file: $circuit"
+    }
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($variable)] || $env($variable) eq ""} {
+            measure::fail "$variable is not set"
+        }
+    }
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    set folder [file normalize $env(SIGNOFF_DIR)]
+    foreach path [list $header $netlist] {
+        if {![file isfile $path]} {
+            measure::fail "no such file: $path"
+        }
+    }
+    if {![file isdirectory $folder]} {
+        measure::fail "no such folder: $folder"
+    }
+    set title [expr {[info exists env(SIGNOFF_CORNER)] ? "overstress at $env(SIGNOFF_CORNER)" : "overstress"}]
+
+    # Take the corner's parameters from the header
+    set channel [open $header r]
+    set parameters [lsearch -all -inline -regexp [split [read $channel] \n] {(?i)^\s*\.param\s}]
+    close $channel
+
+    # Write the deck
+    set channel [open [file join $folder overstress.sp] w]
+    puts -nonewline $channel [measure::overstress_deck $title $header $netlist $circuit $parameters]
+    close $channel
+
+    # Write the start-up file with the start folder on sourcepath, because the circuit's own includes are relative to the project root
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    puts $channel "setcs sourcepath = ( \$sourcepath '[pwd]' )"
+    close $channel
+
+    # Clear the outputs of an earlier run
+    foreach name {overstress.out overstress.err overstress.log} {
+        file delete -force [file join $folder $name]
+    }
+
+    # Run ngspice, keeping its two streams apart so that a message never lands inside the table
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b overstress.sp >overstress.out 2>overstress.err} reason]
+    cd $here
+
+    # Keep one log of both streams
+    set listing ""
+    foreach name {overstress.out overstress.err} {
+        set path [file join $folder $name]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            append listing [read $channel] \n
+            close $channel
+        }
+    }
+    set log [file join $folder overstress.log]
+    set channel [open $log w]
+    puts -nonewline $channel $listing
+    close $channel
+
+    # Judge the listing
+    if {$failed} {
+        set faults [measure::ngspice_faults $listing]
+        measure::fail "ngspice failed ([string trim [lindex [concat $faults [list $reason]] 0]]), see $log"
+    }
+    if {[catch {measure::overstress_check $listing} worst]} {
+        measure::fail "$worst (see $log)"
+    }
+
+    # Print the figures, then the worst devices as plain text
+    puts [join [measure::overstress_report $worst] \n]
+}
