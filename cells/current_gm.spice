@@ -16,7 +16,7 @@ XMTB tail_b pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=1.45 as=
 * Degenerated input pair
 XMIA drain_a SENSE tail_a tail_a sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 200 um2 for offset, own well on its source
 XMIB drain_b REF tail_b tail_b sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ copy of XMIA
-XRDEG tail_a tail_b GND sky130_fd_pr__res_high_po w=0.35 l=231 $ 230 kohm, twice 2/gm of the pair, sets Gm1 near 6 uS
+XRDEG tail_a tail_b GND sky130_fd_pr__res_high_po w=0.35 l=131 $ 130 kohm sets Gm1 near 8.5 uS, so the ramp lag stays inside the clamp margin
 
 * Input diodes
 XMDA drain_a drain_a GND GND sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 um2 in strong inversion for matching

@@ -42,7 +42,8 @@ First review
      - The starvation guard (trip at 5 %, release at 20 %) adds its pull to
        TA1's when the shunt starves. The ramp bench measures the least shunt
        current.
-     - Own rows ramp_shunt and ramp_deviation at tt. The extremes are pending.
+     - Own rows ramp_shunt and ramp_deviation, every corner. The ramp under
+       mismatch is pending.
    * - R4
      - Budget arithmetic of M1, CDEC and the gate node.
      - major
@@ -74,3 +75,40 @@ First review
      - minor
      - CG of six units (11 pF), over five times the gate capacitance of M2.
      - Row emission
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On a 25 uA/us load ramp the current loop lags, and a 150 uA step on
+       the ramp then leaves the shunt with 50 uA or less. The locked step row
+       starts from a settled load and cannot see it. The ramp bench confirmed
+       it: with Gm1 at 6 uS the lag was 76 uA at tt, and only the gate clamp
+       kept the shunt near 50 uA while VOUT fell 77 mV.
+     - major
+     - Gm1 raised to 8.6 uS, which cuts the lag to 50 uA and keeps the worst
+       crossover at 70 kHz. The least shunt current is 51 uA to 60 uA over
+       the corners, with no margin left for mismatch. A TA1 whose gain rises
+       for large filtered errors is the planned fix.
+     - Own row ramp_shunt, every corner. Open: the ramp under mismatch
+       (mismatch-ramp on the pending list).
+   * - 2
+     - A diode clamp that holds G at VOUT less the Vsg of M2 at 50 uA still
+       conducts a few uA at the 250 uA point, so its conductance is near the
+       OTA's transconductance and the voltage loop keeps a DC gain near 1.
+     - major
+     - Active clamp in voltage_ota: a one-finger replica of M2 at 0.5 uA sets
+       the clamp level, and a small amplifier drives a pull-down on G that
+       carries 0.5 nA at most in normal operation. The plan's diode was not
+       simulated.
+     - Own row voltage_dc_gain, at least 40 dB with both loops closed, every
+       corner

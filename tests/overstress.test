@@ -155,4 +155,32 @@ test program-circuit {a missing circuit file is refused} -body {
 } -match glob -result {1 {} {overstress: no such circuit file*}}
 
 file delete -force $scratch
+
+# Judge only the devices inside one instance
+
+proc judge_inside {scope} {
+    set worst [measure::overstress_check [read_file [file join $::cases overstress_bench.log]] $scope]
+    list [dict get $worst 1v8 name] [format %.6g [dict get $worst 1v8 volts]] [dict get $worst 5v name]
+}
+
+test scope-all {with no scope the testbench's own sink is the worst 1.8 V device} -body {
+    judge_inside ""
+} -result {xloadsink 1.9 xdut.xpass}
+
+test scope-dut {a scope keeps the testbench's devices and a like-named instance out} -body {
+    judge_inside xdut
+} -result {xdut.xamp.x1 1.8 xdut.xpass}
+
+test scope-case {a scope is matched whatever its case, as ngspice lowers names} -body {
+    judge_inside XDUT
+} -result {xdut.xamp.x1 1.8 xdut.xpass}
+
+test scope-empty {a scope that holds no device fails} -body {
+    judge_inside xnone
+} -returnCodes error -result {no device lies inside the instance xnone}
+
+test scope-one-class {a scope that holds no 5 V device fails} -body {
+    judge_inside xdut.xamp
+} -returnCodes error -result {the circuit has no 5 V device}
+
 cleanupTests

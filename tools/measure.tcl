@@ -542,13 +542,22 @@ proc measure::overstress_worst {devices} {
     return $worst
 }
 
-# Judge an overstress listing and pick its worst devices
-proc measure::overstress_check {listing} {
+# Judge an overstress listing and pick its worst devices, inside one instance where a scope is given
+proc measure::overstress_check {listing {scope ""}} {
     set faults [ngspice_faults $listing]
     if {[llength $faults] > 0} {
         fail "ngspice reported: [lindex $faults 0]"
     }
-    return [overstress_worst [show_table $listing]]
+    set devices [show_table $listing]
+    if {$scope ne ""} {
+        set devices [dict filter $devices script {instance fields} {
+            string match -nocase "$scope.*" [device_name $instance]
+        }]
+        if {[dict size $devices] == 0} {
+            fail "no device lies inside the instance $scope"
+        }
+    }
+    return [overstress_worst $devices]
 }
 
 # Write the figures and the worst devices as lines of text

@@ -5,10 +5,12 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::main overstress {
     # Check the command line and the sign-off environment
-    if {[llength $argv] != 1} {
-        measure::fail "usage: tclsh tools/overstress.tcl CIRCUIT\
-            (prints margin_1v8 and margin_5v, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set)"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        measure::fail "usage: tclsh tools/overstress.tcl CIRCUIT ?INSTANCE?\
+            (prints margin_1v8 and margin_5v over the devices inside INSTANCE, or over all,\
+            with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set)"
     }
+    set scope [lindex $argv 1]
     set circuit [file normalize [lindex $argv 0]]
     if {![file isfile $circuit]} {
         measure::fail "no such circuit file: $circuit"
@@ -78,7 +80,7 @@ measure::main overstress {
         set faults [measure::ngspice_faults $listing]
         measure::fail "ngspice failed ([string trim [lindex [concat $faults [list $reason]] 0]]), see $log"
     }
-    if {[catch {measure::overstress_check $listing} worst]} {
+    if {[catch {measure::overstress_check $listing $scope} worst]} {
         measure::fail "$worst (see $log)"
     }
 

@@ -1,0 +1,103 @@
+# alphashunt
+
+alphashunt is a capless internal regulator for the 1.8 V core rail of a
+power-management chip on SKY130, fed from 3.0 V to 5.5 V. A pfet_g5v0d10v5
+current source feeds the rail from the input. A 1.8 V PMOS shunt device,
+steered by a fast voltage loop, holds the rail at twice the 0.9 V reference and
+absorbs the core's current edges on chip. A slow current loop trims the source
+until the shunt carries 250 uA, so the supply pin sees the load's average
+current and not its edges. The dual-loop concept follows the thesis EMC
+oriented ISR design, section 3.1.
+
+## Block diagram
+
+```
+ VIN ---+-----------+-------------------+----------------+
+        |           |                   |                |
+      CDEC      M1 (source)        TA1 (current_gm)   startup
+        |           |              SENSE - REF -> GATE   |
+ GATE --+-----------+-------------------+----------------+
+                    |
+ VOUT --------------+------+-----------+-----------+---------- rail
+                           |           |           |
+ VREF, FB -> voltage_ota -> G -> M2 (shunt)   output_cap   divider -> FB
+              (clamp)      CG   1:25 replica -> SENSE
+                                IREF -> REF diode
+ GND ----------------------+-----------+-----------+
+```
+
+| Port | Range | Description |
+|---|---|---|
+| VIN | 3.0 V to 5.5 V | Input, through 2 ohm and 2 nH of pin and bond wire |
+| VOUT | 1.8 V | Regulated core rail, 0 to 5 mA and 0 to 200 pF of load |
+| VREF | 0.9 V | Reference for the voltage loop |
+| IREF | 10 uA into the pin | Sets the shunt current at 25 times IREF and biases every block |
+| GND | 0 V | Ground and substrate |
+
+## Results
+
+Every figure below is from the schematic netlists (no layout is drawn yet),
+in the whole `signoff run signoff/alphashunt.toml` of this revision (signoff
+1.6c, run by CI over the corners tt, ss_cold and ff_hot). Each is the worst
+value over the corners and conditions of its row.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Edge rejection at the supply pin, 1 MHz train, tt (main_tt) | at least 20 dB | 37.1 dB | tt | schematic |
+| Edge rejection at the supply pin, every corner (main) | at least 20 dB | 32.8 dB | ff_hot | schematic |
+| Output over 0 to 5 mA and 3.0 V to 5.5 V | 1.728 V to 1.872 V | 1.7997 V to 1.8001 V | ff_hot, ss_cold | schematic |
+| Output, 3 sigma of 30 mismatch samples | 1.728 V to 1.872 V | 1.7853 V to 1.8154 V | ff_hot, ss_cold | schematic |
+| Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB | 31.9 dB | ss_cold, 200 pF | schematic |
+| Emission, 1 MHz to 100 MHz | at most -20 dB | -24.7 dB | ss_cold, 5 mA | schematic |
+| Voltage loop phase margin | at least 45 deg | 64.7 deg | ff_hot, 0.1 mA, 200 pF | schematic |
+| Current loop phase margin | at least 60 deg | 84.0 deg | ff_hot, 5 mA | schematic |
+| Current loop crossover | at most 100 kHz | 69.8 kHz | ff_hot, 5 mA | schematic |
+| 150 uA load step, 2 ns edges | at most 150 mV | 52 mV | ff_hot, 0 mA | schematic |
+| Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.0001 % | ss_cold | schematic |
+| Input current at zero load | at most 700 uA | 329 uA | tt | schematic |
+| Output peak at start-up (own row) | at most 1.95 V | 1.837 V | tt, 5 mA, 200 pF | schematic |
+| Output at the end of start-up (own row) | at least 1.728 V | 1.7997 V | ff_hot | schematic |
+| Voltage loop gain at 1 Hz (own row) | at least 40 dB | 61.6 dB | ss_cold | schematic |
+| Least shunt current on the load ramp (own row) | at least 50 uA | 51.4 uA | ss_cold | schematic |
+| Output deviation on the load ramp (own row) | at most 150 mV | 61 mV | ff_hot | schematic |
+| Margin of the 1.8 V devices against 1.95 V (own row) | at least 0 V | 0.150 V | ss_cold | schematic |
+| Margin of the 5 V devices against 5.5 V (own row) | at least 0 V | 0.7 mV | ff_hot | schematic |
+
+The model row (model against transistors at 1 MHz) is not measured, because
+the model is not built yet, and it stands on the list of open items. The two
+stretch rows are missed and gate nothing: rejection is 31.9 dB against 40 dB,
+and emission is -24.7 dB against -26 dB, both at ss_cold. The run ends
+SIGNOFF OPEN, because the model row is open.
+
+## Running it
+
+Run the main job, the 1 MHz train of load steps, at the typical corner:
+
+    make sim
+
+Pass the measurement code's tests (this is what CI calls, with the whole sign-off):
+
+    make test
+
+`make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
+`make signoff` runs the whole sign-off, which takes several minutes on 8 cores.
+
+## Tools
+
+The project needs ngspice 45, tclsh 8.6 with tcllib and tcltest, the SKY130
+PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run
+signoff/alphashunt.toml` judges the benches over the corners and mismatch
+against the locked limits. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
+on the list of open items in `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells | One SPICE subcircuit per block, with the reason for each size beside the device |
+| benches | ngspice testbenches and the shared testbench front end |
+| tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check |
+| tests | tcltest suite, its inputs in tests/cases, and the planted faults in tests/faults |
+| signoff | The sign-off configuration, the locked limits and the open items |
+| doc | The design review and the design notes |
