@@ -99,3 +99,11 @@ impact-ionization current, and the output resistance fell to 28 Mohm with
 GATE at 4.7 V. A second cascode, gated from the PMOS bias, takes half of that
 voltage, and the output resistance stays above 0.38 Gohm over the range of
 GATE at every corner.
+
+Start-up without a G port
+-------------------------
+
+The plan gave the start-up a port on G, so that its pull-up on the shunt
+device's gate would go through the clamp. The start-up built here never
+drives G. The OTA's own clamp keeps M2 conducting, and at power-up the OTA
+already drives G up to the clamp level, so the port was left out of the cell.
