@@ -550,8 +550,9 @@ proc measure::overstress_check {listing {scope ""}} {
     }
     set devices [show_table $listing]
     if {$scope ne ""} {
+        set prefix [string tolower $scope.]
         set devices [dict filter $devices script {instance fields} {
-            string match -nocase "$scope.*" [device_name $instance]
+            string equal -length [string length $prefix] $prefix [string tolower [device_name $instance]]
         }]
         if {[dict size $devices] == 0} {
             fail "no device lies inside the instance $scope"
