@@ -74,8 +74,9 @@ fell by 77 mV while the clamp was active. TA1's degeneration was cut from
 230 kohm to 130 kohm, which raises Gm1 to 8.6 uS (7.6 uS to 9.1 uS over
 corners, within 8 % over 100 mV of input). The lag falls to 50 uA, the least
 shunt current is 54 uA at tt, 51 uA at ss_cold and 60 uA at ff_hot, and the
-worst crossover of the current loop is 70 kHz. This is still the clamp's
-margin and not the plan's 50 uA above it. With TA1's random offset of about
+worst crossover of the current loop is 70 kHz. These minima sit just above
+the clamp's own level of about 50 uA, so the row is met with almost no
+margin. With TA1's random offset of about
 30 uA of shunt current at 3 sigma, the ramp under mismatch is expected to
 miss, so the case stays open for the mismatch stage, where a TA1 whose gain
 rises for large filtered errors is the planned fix.
