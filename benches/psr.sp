@@ -1,6 +1,8 @@
 * alphashunt supply rejection
 .include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
+.include ../cells/divider.spice
+.include ../cells/startup.spice
 .include frontend.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
