@@ -1,14 +1,11 @@
 * alphashunt loop gains by double injection
+.include ../cells/alphashunt_core.spice
 .include frontend.inc
 
-* alphashunt from its blocks, opened at FB and at SENSE
-XSOURCE VIN GATE VOUT source
-XGM VIN VOUT 0 SENSEGM REF GATE current_gm
-XSHUNT VOUT G SENSE REF IREF 0 shunt
-XOTA VOUT 0 VREF FBOTA G REF voltage_ota
-XCOUT VOUT 0 output_cap
+* alphashunt from its core, opened at FB and at SENSE
+XCORE VIN VOUT VREF FBOTA IREF GATE G G SENSE SENSEGM REF VB 0 0 alphashunt_core
 XDIVIDER VOUT FBDIVIDER 0 divider
-XSTARTUP VIN VOUT GATE SENSE REF 0 startup
+XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
 
 * voltage loop break, divider side JVY, OTA side JVX
 VVY JVY FBDIVIDER 0

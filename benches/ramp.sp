@@ -1,16 +1,13 @@
 * alphashunt full-range load ramp with a step on it
+.include ../cells/alphashunt_core.spice
 .include frontend.inc
 .param iload=0
 
-* alphashunt from its blocks, with the shunt's rail current measured
-XSOURCE VIN GATE VOUT source
-XGM VIN VOUT 0 SENSE REF GATE current_gm
-VSHUNT VOUT SHUNTRAIL 0
-XSHUNT SHUNTRAIL G SENSE REF IREF 0 shunt
-XOTA VOUT 0 VREF FB G REF voltage_ota
-XCOUT VOUT 0 output_cap
+* alphashunt from its core, with the shunt device's own return measured
+XCORE VIN VOUT VREF FB IREF GATE G G SENSE SENSE REF VB SHUNTRETURN 0 alphashunt_core
+VSHUNT SHUNTRETURN 0 0
 XDIVIDER VOUT FB 0 divider
-XSTARTUP VIN VOUT GATE SENSE REF 0 startup
+XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
 
 * ramp sink, 0 to 5 mA in 200 us and back
 IRAMP 0 RAMPGATE pwl(0 0 20u 0 220u 100u 240u 100u 440u 0)
@@ -26,7 +23,7 @@ XSTEPSINK VOUT STEPGATE 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 
 .tran 10n 460u 0 100n
 .control
 run
-* shunt device and its sense replica
+* shunt device alone
 let shunt_current = i(VSHUNT)
 meas tran vout_start avg v(VOUT) from=10u to=20u
 meas tran vout_low min v(VOUT) from=20u to=460u

@@ -1,8 +1,8 @@
 * Shunt device and current sense
-.subckt shunt VOUT G SENSE REF IREF GND
+.subckt shunt VOUT G SENSE REF IREF RET GND
 
 * shunt device
-XM2 GND G VOUT VOUT sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=232 as=232 pd=1658 ps=1658 $ near weak inversion at 250 uA for about 4 mS; L 0.5 um keeps its current close to the replica's
+XM2 RET G VOUT VOUT sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=232 as=232 pd=1658 ps=1658 $ near weak inversion at 250 uA for about 4 mS; L 0.5 um keeps its current close to the replica's
 
 * sense replica and diode
 XM2R SENSE G VOUT VOUT sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3 $ four of the shunt's 8 um fingers, so 1:25

@@ -1,5 +1,5 @@
 * Voltage-loop OTA
-.subckt voltage_ota VOUT GND VREF FB G REF
+.subckt voltage_ota VOUT GND VREF FB G GCLAMP REF
 
 * Mirror REF into local bias
 XMR1 PBIAS REF GND GND sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ two REF units, 2 uA, the only load on REF
@@ -38,7 +38,7 @@ XMRP CLAMPREF CLAMPREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 
 
 * Clamp G to the replica
 XMCT CLAMPTAIL PBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ twelve units, 12 uA sets the clamp error near 10 mV
-XMCA CLAMPDIODE G CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 32/1 for low offset and low output conductance
+XMCA CLAMPDIODE GCLAMP CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 32/1 for low offset and low output conductance
 XMCB CLAMPGATE CLAMPREF CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 32/1 for low offset and low output conductance
 XMCM1 CLAMPDIODE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
 XMCM2 CLAMPGATE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
