@@ -15,8 +15,10 @@ meas tran vout_peak max v(VOUT) from=0 to=300u
 meas tran vout_settle_high max v(VOUT) from=100u to=300u
 meas tran vout_settle_low min v(VOUT) from=100u to=300u
 meas tran supply_average avg i(VSUP) from=280u to=300u
+meas tran supply_lowest min i(VSUP) from=0 to=300u
 let settle_error_pct = 100 * max(vout_settle_high - vout_final, vout_final - vout_settle_low) / vout_final
 let input_current = -supply_average
-print settle_error_pct input_current
+let input_peak = -supply_lowest
+print settle_error_pct input_current input_peak
 .endc
 .end

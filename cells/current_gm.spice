@@ -13,8 +13,14 @@ XMBP2 pbias pbias bias_top VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=1.4
 XMTA tail_a pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA, 100 um2 at low gm/I, half of R times its error is offset
 XMTB tail_b pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMTA
 
+* Sense filter, the current loop's second pole
+XRFILT SENSE sense_filtered GND sky130_fd_pr__res_high_po w=0.35 l=131 $ 130 kohm with 5 pF puts the second pole near 230 kHz, so emission falls faster above the crossover
+XCFILT1 sense_filtered GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ three units of 1.8 pF
+XCFILT2 sense_filtered GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCFILT3 sense_filtered GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+
 * Degenerated input pair
-XMIA drain_a SENSE tail_a tail_a sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 200 um2 for offset, own well on its source
+XMIA drain_a sense_filtered tail_a tail_a sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 200 um2 for offset, own well on its source
 XMIB drain_b REF tail_b tail_b sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ copy of XMIA
 XRDEG tail_a tail_b GND sky130_fd_pr__res_high_po w=0.35 l=131 $ 130 kohm sets Gm1 near 8.5 uS, so the ramp lag stays inside the clamp margin
 

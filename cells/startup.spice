@@ -26,7 +26,7 @@ XMD1 ED VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.
 
 * GATE pull-down, shared with the M1 replica
 XMPD GATE EN Y GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ takes what the replica leaves of the 3 uA sink, so M1 stops near 7 mA
-XMRP Y GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.03 l=2 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ W/L 1/2340 of M1, so 3 uA here is 7 mA there, 6.6 mA to 7.2 mA over corners and VIN
+XMRP Y GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.05 l=4 nf=1 ad=0.59 as=0.59 pd=4.7 ps=4.7 $ W/L 1/2340 of M1, so 3 uA here is 7 mA there. L 4 um, because at 2 um impact ionization at 4 V doubles its drain current at ss -40 C and stalls the start-up
 XMYC Y EN Z GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode, holds the sink's drain below 1 V when the replica lifts Y to VIN
 XMRF Z REF GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ three REF units, 3 uA
 

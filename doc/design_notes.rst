@@ -108,3 +108,70 @@ The plan gave the start-up a port on G, so that its pull-up on the shunt
 device's gate would go through the clamp. The start-up built here never
 drives G. The OTA's own clamp keeps M2 conducting, and at power-up the OTA
 already drives G up to the clamp level, so the port was left out of the cell.
+
+Cascode on M1
+-------------
+
+The source was a single pfet_g5v0d10v5 from VIN to VOUT, and its drain-side
+conductance at 3.7 V and -40 C held supply rejection to 27.4 dB and emission
+to -18.1 dB at ss_cold_5v5. M1 now feeds the rail through a cascode M1C in an
+n-well of its own, with its body on its source (node MID). Its gate VCAS sits
+below VIN by the Vsg of a long diode-connected pfet_g5v0d10v5 on 3 uA from
+REF, whose NMOS cascode is gated from the start-up's VB so that the bias runs
+before VOUT rises. The diode gives 1.71 V at ff, 125 C and 1.92 V at ss,
+-40 C. At 3.0 V and 5.35 mA the window that keeps both devices saturated is
+1.48 V to 1.81 V at ff, 125 C and 1.67 V to 2.22 V at ss, -40 C, so the drop
+lies inside both. The schematic run of the five corners gives 38.7 dB of
+rejection and -30.4 dB of emission at worst, both at ff_hot_3v0.
+
+Source admittance at 3.0 V
+--------------------------
+
+The source bench holds VOUT and measures the source's output admittance Y1
+at 1 MHz. Three attempts were made against the own row of 30 uS at 5.35 mA.
+
+1. M1 W/L 1200/1 and M1C 1650/0.5 with two CCAS units gave 215 uS at
+   ff_hot_3v0. VCAS followed VOUT by 10 % at 1 MHz through the cascode's
+   Cgd, MID followed VCAS, and M1's gds of 0.88 mS turned that into current.
+2. M1 at L = 2 um (W 2400 um) and six CCAS units gave 69.5 uS. M1's gds fell
+   to 0.42 mS, but M1C at L = 0.5 um had an intrinsic gain near 12 with
+   0.48 V across it.
+3. M1C at L = 1 um (W 3300 um) and twelve CCAS units gave 58.1 uS at
+   ff_hot_3v0, 34.2 uS at ss_cold and 30.3 uS at tt. Twenty CCAS units gave
+   45.1 uS, and a drop shifted by a longer or shorter diode made it worse at
+   one end of the window or the other.
+
+At 1 kHz Y1 is still 24 uS at ff_hot_3v0, because at 3.0 V the cascode has
+less than 0.5 V across it. The design keeps attempt 3 and the row stays open
+with 58.1 uS. A regulated cascode, whose amplifier holds MID and drives VCAS
+with a low impedance, would remove both terms. None of the locked rows needs
+the lower figure, since rejection and emission now clear their limits by
+8.6 dB and 10.4 dB.
+
+Current-loop crossover with the wider M1
+----------------------------------------
+
+The wider M1 raised gm1, and the crossover of the current loop reached
+109.7 kHz at ff_hot and 5 mA against the 100 kHz limit. CDEC went from 28 to
+32 units, and an RC filter of 130 kohm and three MIM units before TA1's
+input adds a second pole near 230 kHz. The crossover is now 77.8 kHz at
+ff_hot and 5 mA with 66 degrees of phase margin.
+
+Edge rejection fell with the gate term gone
+-------------------------------------------
+
+With the first cascode the 1 MHz train gave 25.7 dB at tt, where the
+uncascoded source gave 37.1 dB. The emission at 1 MHz is the current loop's
+own gain there, and the old source's output admittance had partly cancelled
+it. The second pole above cuts the loop gain at 1 MHz, and the train now gives
+36.2 dB at tt and 31.3 dB at worst (ff_hot_3v0).
+
+Start-up stalled at ss_cold_5v5 with 5 mA
+-----------------------------------------
+
+The start-up's replica of M1 was first scaled to the new M1 at L = 2 um. At
+ss, 5.5 V and -40 C the rail then stalled near 20 mV under a 5 mA load. The
+replica sits at about 4 V, and impact ionization there adds about 2.4 uA of
+drain current to its 0.7 uA, which satisfies the 3 uA sink while M1 carries
+only 1 mA. The replica is now W/L 2.05/4, and every corner starts with 6.0 mA
+to 6.4 mA of peak input current.
