@@ -1,0 +1,29 @@
+* alphashunt supply step between 3.0 V and 5.5 V
+.include ../cells/alphashunt_core.spice
+.include ../cells/alphashunt.spice
+.include frontend.inc
+
+XDUT VIN VOUT VREF IREF 0 alphashunt
+
+* start from the end of the supply range nearer the corner's VIN, so the 5.5 V corners step down first
+.param linefirst = {vdd < 4.25 ? 3.0 : 5.5}
+.param linesecond = {vdd < 4.25 ? 5.5 : 3.0}
+.csparam linefirst = {linefirst}
+.csparam linesecond = {linesecond}
+
+.save v(VOUT)
+.control
+set num_threads=1
+
+* step the supply source behind the pin and bond wire, 1 us edges
+alter VSUP dc = $&linefirst
+alter @VSUP[pwl] = [ 0 $&linefirst 20u $&linefirst 21u $&linesecond 80u $&linesecond 81u $&linefirst ]
+tran 10n 140u 0 100n
+
+meas tran vout_before avg v(VOUT) from=15u to=20u
+meas tran vout_low min v(VOUT) from=20u to=140u
+meas tran vout_high max v(VOUT) from=20u to=140u
+let vout_deviation = max(vout_high - vout_before, vout_before - vout_low)
+print vout_deviation
+.endc
+.end
