@@ -2,7 +2,7 @@
 CONFIG := signoff/alphashunt.toml
 CORNER ?= tt
 
-.PHONY: sim bench test signoff lock clean
+.PHONY: sim bench test signoff crossings lock clean
 
 # Main job at one corner
 sim:
@@ -19,6 +19,10 @@ test:
 # Whole sign-off
 signoff:
 	signoff run $(CONFIG)
+
+# Shortest benches at the crossings, outside CI; writes doc/crossings.rst
+crossings:
+	tclsh tools/crossings.tcl
 
 lock:
 	signoff lock
