@@ -81,6 +81,10 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
 
 `make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
 `make signoff` runs the whole sign-off, which takes several minutes on 8 cores.
+`make crossings` runs the psr, emission, step and loop benches once at the
+crossings of process, passives and supply that the five corners leave out, and
+records the result in doc/crossings.rst. It is not part of CI, takes about two
+minutes, and exits with an error when a case misses its limit.
 
 ## Tools
 
