@@ -41,63 +41,62 @@ as not met.
 =======  =================  ==============  =======  ====  ========================  ======
 Corner   Row                Limit           Worst    Unit  Where                     Result
 =======  =================  ==============  =======  ====  ========================  ======
-tt_high  psr                at least 30     42.65    dB    cload=2e-10 iload=0.001   met
-tt_high  emission           at most -20     -29.96   dB    cload=2e-10 iload=0.005   met
-tt_high  load_step          at most 0.15    0.04288  V     cload=0 iload=0           met
-tt_high  pm_voltage         at least 45     64.4     deg   cload=2e-10 iload=0.0001  met
-tt_high  pm_current         at least 60     84.03    deg   cload=2e-10 iload=0.005   met
-tt_high  crossover_current  at most 100000  77013    Hz    cload=2e-10 iload=0.005   met
-tt_low   psr                at least 30     40.6     dB    cload=2e-10 iload=0.001   met
-tt_low   emission           at most -20     -23.88   dB    cload=2e-10 iload=0.005   met
-tt_low   load_step          at most 0.15    0.04394  V     cload=0 iload=0           met
-tt_low   pm_voltage         at least 45     63.82    deg   cload=2e-10 iload=0.0001  met
-tt_low   pm_current         at least 60     81.32    deg   cload=2e-10 iload=0.005   met
-tt_low   crossover_current  at most 100000  113406   Hz    cload=2e-10 iload=0.005   missed
-ss_low   psr                at least 30     38.98    dB    cload=0 iload=0.001       met
-ss_low   emission           at most -20     -23.14   dB    cload=2e-10 iload=0.005   met
-ss_low   load_step          at most 0.15    0.03549  V     cload=0 iload=0           met
-ss_low   pm_voltage         at least 45     65.36    deg   cload=2e-10 iload=0.0001  met
-ss_low   pm_current         at least 60     81.89    deg   cload=2e-10 iload=0.005   met
-ss_low   crossover_current  at most 100000  116110   Hz    cload=2e-10 iload=0.005   missed
-ff_high  psr                at least 30     42.86    dB    cload=2e-10 iload=0.001   met
-ff_high  emission           at most -20     -31.31   dB    cload=0 iload=0.005       met
-ff_high  load_step          at most 0.15    0.05153  V     cload=0 iload=0           met
-ff_high  pm_voltage         at least 45     64.72    deg   cload=2e-10 iload=0.0001  met
-ff_high  pm_current         at least 60     83.48    deg   cload=2e-10 iload=0.005   met
-ff_high  crossover_current  at most 100000  74741    Hz    cload=2e-10 iload=0.005   met
-sf_3v0   psr                at least 30     39.13    dB    cload=0 iload=0.001       met
-sf_3v0   emission           at most -20     -26.16   dB    cload=0 iload=0.005       met
-sf_3v0   load_step          at most 0.15    0.04331  V     cload=0 iload=0           met
-sf_3v0   pm_voltage         at least 45     64.83    deg   cload=2e-10 iload=0.0001  met
-sf_3v0   pm_current         at least 60     82.93    deg   cload=2e-10 iload=0.005   met
-sf_3v0   crossover_current  at most 100000  90490    Hz    cload=2e-10 iload=0.005   met
-sf_5v5   psr                at least 30     43.14    dB    cload=2e-10 iload=0.001   met
-sf_5v5   emission           at most -20     -25.51   dB    cload=2e-10 iload=0.005   met
-sf_5v5   load_step          at most 0.15    0.04361  V     cload=0 iload=0           met
-sf_5v5   pm_voltage         at least 45     64.8     deg   cload=2e-10 iload=0.0001  met
-sf_5v5   pm_current         at least 60     82.9     deg   cload=2e-10 iload=0.005   met
-sf_5v5   crossover_current  at most 100000  94552    Hz    cload=2e-10 iload=0.005   met
-fs_3v0   psr                at least 30     38.78    dB    cload=0 iload=0.001       met
-fs_3v0   emission           at most -20     -26.17   dB    cload=0 iload=0.005       met
-fs_3v0   load_step          at most 0.15    0.04322  V     cload=0 iload=0           met
-fs_3v0   pm_voltage         at least 45     63.52    deg   cload=2e-10 iload=0.0001  met
-fs_3v0   pm_current         at least 60     82.77    deg   cload=2e-10 iload=0.005   met
-fs_3v0   crossover_current  at most 100000  91398    Hz    cload=2e-10 iload=0.005   met
-fs_5v5   psr                at least 30     42.89    dB    cload=2e-10 iload=0.001   met
-fs_5v5   emission           at most -20     -25      dB    cload=2e-10 iload=0.005   met
-fs_5v5   load_step          at most 0.15    0.04342  V     cload=0 iload=0           met
-fs_5v5   pm_voltage         at least 45     63.49    deg   cload=2e-10 iload=0.0001  met
-fs_5v5   pm_current         at least 60     82.75    deg   cload=2e-10 iload=0.005   met
-fs_5v5   crossover_current  at most 100000  95240    Hz    cload=2e-10 iload=0.005   met
+tt_high  psr                at least 30     42.29    dB    cload=0 iload=0.001       met
+tt_high  emission           at most -20     -38.16   dB    cload=2e-10 iload=0.005   met
+tt_high  load_step          at most 0.15    0.04292  V     cload=0 iload=0           met
+tt_high  pm_voltage         at least 45     64.95    deg   cload=2e-10 iload=0.0001  met
+tt_high  pm_current         at least 60     66.9     deg   cload=2e-10 iload=0.005   met
+tt_high  crossover_current  at most 100000  56186    Hz    cload=2e-10 iload=0.005   met
+tt_low   psr                at least 30     40.26    dB    cload=0 iload=0.001       met
+tt_low   emission           at most -20     -33.28   dB    cload=2e-10 iload=0.005   met
+tt_low   load_step          at most 0.15    0.04399  V     cload=0 iload=0           met
+tt_low   pm_voltage         at least 45     64.43    deg   cload=2e-10 iload=0.0001  met
+tt_low   pm_current         at least 60     67.36    deg   cload=2e-10 iload=0.005   met
+tt_low   crossover_current  at most 100000  81743    Hz    cload=2e-10 iload=0.005   met
+ss_low   psr                at least 30     40.19    dB    cload=0 iload=0.001       met
+ss_low   emission           at most -20     -32.43   dB    cload=2e-10 iload=0.005   met
+ss_low   load_step          at most 0.15    0.03551  V     cload=0 iload=0           met
+ss_low   pm_voltage         at least 45     65.85    deg   cload=2e-10 iload=0.0001  met
+ss_low   pm_current         at least 60     68.33    deg   cload=2e-10 iload=0.005   met
+ss_low   crossover_current  at most 100000  83959    Hz    cload=2e-10 iload=0.005   met
+ff_high  psr                at least 30     42.59    dB    cload=0 iload=0.001       met
+ff_high  emission           at most -20     -39.17   dB    cload=2e-10 iload=0.005   met
+ff_high  load_step          at most 0.15    0.05158  V     cload=0 iload=0           met
+ff_high  pm_voltage         at least 45     65.34    deg   cload=2e-10 iload=0.0001  met
+ff_high  pm_current         at least 60     65.69    deg   cload=2e-10 iload=0.005   met
+ff_high  crossover_current  at most 100000  53569    Hz    cload=2e-10 iload=0.005   met
+sf_3v0   psr                at least 30     40.33    dB    cload=0 iload=0.001       met
+sf_3v0   emission           at most -20     -33.97   dB    cload=2e-10 iload=0.005   met
+sf_3v0   load_step          at most 0.15    0.0434   V     cload=0 iload=0           met
+sf_3v0   pm_voltage         at least 45     65.41    deg   cload=2e-10 iload=0.0001  met
+sf_3v0   pm_current         at least 60     67.45    deg   cload=2e-10 iload=0.005   met
+sf_3v0   crossover_current  at most 100000  66173    Hz    cload=2e-10 iload=0.005   met
+sf_5v5   psr                at least 30     41.92    dB    cload=0 iload=0.001       met
+sf_5v5   emission           at most -20     -36.93   dB    cload=2e-10 iload=0.005   met
+sf_5v5   load_step          at most 0.15    0.04365  V     cload=0 iload=0           met
+sf_5v5   pm_voltage         at least 45     65.41    deg   cload=2e-10 iload=0.0001  met
+sf_5v5   pm_current         at least 60     67.03    deg   cload=2e-10 iload=0.005   met
+sf_5v5   crossover_current  at most 100000  67831    Hz    cload=2e-10 iload=0.005   met
+fs_3v0   psr                at least 30     40.86    dB    cload=0 iload=0.001       met
+fs_3v0   emission           at most -20     -33.8    dB    cload=2e-10 iload=0.005   met
+fs_3v0   load_step          at most 0.15    0.04335  V     cload=0 iload=0           met
+fs_3v0   pm_voltage         at least 45     64.08    deg   cload=2e-10 iload=0.0001  met
+fs_3v0   pm_current         at least 60     67.17    deg   cload=2e-10 iload=0.005   met
+fs_3v0   crossover_current  at most 100000  66747    Hz    cload=2e-10 iload=0.005   met
+fs_5v5   psr                at least 30     42.3     dB    cload=0 iload=0.001       met
+fs_5v5   emission           at most -20     -36.75   dB    cload=2e-10 iload=0.005   met
+fs_5v5   load_step          at most 0.15    0.04347  V     cload=0 iload=0           met
+fs_5v5   pm_voltage         at least 45     64.08    deg   cload=2e-10 iload=0.0001  met
+fs_5v5   pm_current         at least 60     66.78    deg   cload=2e-10 iload=0.005   met
+fs_5v5   crossover_current  at most 100000  68324    Hz    cload=2e-10 iload=0.005   met
 =======  =================  ==============  =======  ====  ========================  ======
 
-2 of 48 cases did not meet their limits: crossover_current at tt_low (missed),
-crossover_current at ss_low (missed).
+Every case met its limit.
 
 Run
 ---
 
-The figures were made at commit 4d9afb7, with signoff 1.6c, by this command::
+The figures were made at commit f953695, with signoff 1.6c, by this command::
 
     tclsh tools/crossings.tcl
 
