@@ -112,3 +112,78 @@ Second review
        simulated.
      - Own row voltage_dc_gain, at least 40 dB with both loops closed, every
        corner
+
+Third review, after the first circuit
+-------------------------------------
+
+The benches of the first circuit were run at the crossings of the supply and
+temperature ranges, under mismatch and under reference faults, and the plan
+for the cascode, the five corners and the layout was read again. The table
+gives each finding with the row, bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Three corners hid the worst rejection and emission: 27.4 dB and
+       -18.1 dB at ss, 5.5 V and -40 C, set by M1's drain-side conductance.
+     - blocker
+     - Two corners added (ss_cold_5v5, ff_hot_3v0). M1 has a cascode M1C in
+       its own well.
+     - Rows psr and emission at five corners. Own row source_admittance on
+       the source bench, which is open at 3.0 V (see the design notes).
+   * - C2
+     - A falling supply step of 2.5 V in 1 us starves the shunt at 5 mA.
+     - major
+     - The cascode cuts M1's current step.
+     - Own row line_step on the line bench, every corner
+   * - C3
+     - The ramp under mismatch reaches the clamp.
+     - major
+     - Output deviation under mismatch is the row, and the clamp is set near
+       55 uA in M2.
+     - Own rows on the step and ramp benches with 30 samples at ss_cold
+   * - C4
+     - Reference faults.
+     - minor
+     - No circuit change was needed.
+     - Own rows on the late_vref, vref_loss, iref_loss and iref_unload
+       benches, every corner
+   * - C5
+     - A cascode bias gated from VOUT never starts.
+     - blocker
+     - The bias branch's NMOS cascode is gated from the start-up's VB, which
+       VIN alone sets.
+     - Rows startup, startup_final and vout_peak at five corners
+   * - C6
+     - A fixed VCAS drop cannot hold M1 saturated at both 3.0 V corners.
+     - major
+     - The drop is the Vsg of a long diode-connected pfet_g5v0d10v5, which
+       tracks the cascode's threshold.
+     - Vsd margins of M1 and M1C printed by the operating-point check, and
+       psr at ss_cold and ff_hot_3v0
+   * - C7
+     - The wider M1 raises the current-loop crossover.
+     - major
+     - CDEC of 32 units and a second pole before TA1's input. 77.8 kHz at
+       ff_hot and 5 mA, 84 kHz at the slow crossing with low passives.
+     - Rows crossover_current and pm_current, and the crossing run
+   * - C8
+     - A separate shunt return reads 4 % less than the cell's supply.
+     - major
+     - The ramp bench measures M2's own current through the core's RET pin,
+       alike on the schematic and the extracted core.
+     - Own row ramp_shunt
+   * - C9
+     - The C_x and C_p budgets named M1's capacitances.
+     - minor
+     - C_x is M1C's Cgd plus Cdb. The source bench gives Y1 at 100 MHz of
+       0.47 mS to 0.68 mS, which is 0.75 pF to 1.1 pF, over the 0.6 pF budget,
+       and rejection at 100 MHz still clears 30 dB.
+     - Row psr on the drawn core
