@@ -2,7 +2,7 @@
 CONFIG := signoff/alphashunt.toml
 CORNER ?= tt
 
-.PHONY: sim bench test signoff lock clean
+.PHONY: sim bench test signoff lock layout layout-png clean
 
 # Main job at one corner
 sim:
@@ -22,6 +22,18 @@ signoff:
 
 lock:
 	signoff lock
+
+# Core layout from the kit's device generators
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	$(MAGIC) layout/alphashunt_core.tcl
+
+# Picture of the built core
+layout-png:
+	$(PYTHON_EXE) layout/render.py build/layout/alphashunt_core.gds doc/layout.png
 
 clean:
 	rm -rf build

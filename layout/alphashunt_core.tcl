@@ -1,0 +1,627 @@
+# alphashunt core layout
+
+# Sizes and counts. A finger's w is the kit's w divided by the fingers drawn.
+set cout_units 56
+set cdec_units 28
+set ccas_units 2
+set cg_units 6
+set cap_rows 7
+set mim_unit 30
+set m1_w 1200
+set m1_fingers 48
+set m1c_w 1650
+set m1c_fingers 60
+set m2_fingers 100
+set m2_replica_fingers 4
+set m2_finger_w 8
+set diode_fingers 10
+set diode_finger_w 4
+set rref_length 50
+set rref_stripes 5
+set rdeg_length 131
+set rdeg_stripes 10
+set ta1_pair_w 100
+set ota_pair_w 40
+set ota_pair_fingers 4
+set ota_fold_fingers 11
+
+# Drawing primitives
+proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# A via centred on (x, y), at least the cut's minimum contact
+proc via {level x y {w 0} {h 0}} {
+    set size [dict get {1 0.26 2 0.28 3 0.32} $level]
+    set w [expr {max($w, $size)}]
+    set h [expr {max($h, $size)}]
+    rect via$level [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# A via1 on a narrow met1 stripe, which is widened to hold the cut
+proc stripe_via {x y h} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - $h / 2}] [expr {$x + 0.18}] [expr {$y + $h / 2}]
+    via 1 $x $y 0.26 [expr {max($h - 0.04, 0.26)}]
+}
+
+proc pin {net layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+}
+
+# Routing channels
+# Every net of a channel owns one vertical met3 track. Bars on met2 run from the devices to
+# their net's track, and each track is drawn at the end from its lowest to its highest tap.
+proc channel {name x0 nets} {
+    global track
+    set x $x0
+    foreach item $nets {
+        lassign $item net width
+        if {$width eq ""} {set width 0.4}
+        set track($name,$net) [list [g [expr {$x + $width / 2}]] $width]
+        set x [expr {$x + $width + 0.3}]
+    }
+    return $x
+}
+
+proc tap {chan net y1 y2} {
+    global track span
+    lassign $track($chan,$net) x width
+    via 2 $x [expr {($y1 + $y2) / 2}] [expr {$width - 0.1}] [expr {$y2 - $y1 - 0.02}]
+    lappend span($chan,$net) $y1 $y2
+}
+
+proc bar {chan net xa xb y1 y2} {
+    global track
+    lassign $track($chan,$net) x width
+    rect m2 [expr {min($xa - 0.2, $xb - 0.2, $x - $width / 2)}] $y1 \
+        [expr {max($xa + 0.2, $xb + 0.2, $x + $width / 2)}] $y2
+    tap $chan $net $y1 $y2
+}
+
+proc tracks {} {
+    global track span
+    foreach key [array names span] {
+        lassign $track($key) x width
+        set ys [lsort -real $span($key)]
+        set y1 [expr {[lindex $ys 0] - 0.1}]
+        set y2 [expr {max([lindex $ys end] + 0.1, $y1 + 1.0)}]
+        rect m3 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+    }
+}
+
+# Label a port on its track in a channel
+proc port {chan net} {
+    global track span
+    lassign $track($chan,$net) x width
+    set ys [lsort -real $span($chan,$net)]
+    pin $net m3 $x [expr {([lindex $ys 0] + [lindex $ys 1]) / 2}]
+}
+
+# A met4 lane from y to y + h joining the net's track in each channel given
+proc lane {net y h chans} {
+    global track
+    set xs {}
+    foreach chan $chans {
+        lassign $track($chan,$net) x width
+        lappend xs [expr {$x - $width / 2}] [expr {$x + $width / 2}]
+        via 3 $x [expr {$y + $h / 2}] [expr {$width - 0.1}] [expr {$h - 0.1}]
+        lappend ::span($chan,$net) $y [expr {$y + $h}]
+    }
+    set xs [lsort -real $xs]
+    rect m4 [lindex $xs 0] $y [lindex $xs end] [expr {$y + $h}]
+}
+
+# Place a generated cell with its lower left corner at (x, y). Returns its box and the boxes of
+# the layers asked for, in um.
+proc place {name cell x y params layers} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell $name {*}$params
+    pushstack [instance list celldef $name]
+    select top cell
+    set whole [box values]
+    set found {}
+    foreach layer $layers {
+        select clear
+        box values {*}$whole
+        select area $layer
+        lappend found [select bbox]
+    }
+    select clear
+    popstack
+    select cell $name
+    move to [g $x]um [g $y]um
+    select clear
+    set dx [expr {$x - [lindex $whole 0] * 0.005}]
+    set dy [expr {$y - [lindex $whole 1] * 0.005}]
+    set result {}
+    foreach one [linsert $found 0 $whole] {
+        lassign $one x1 y1 x2 y2
+        lappend result [list [expr {$x1 * 0.005 + $dx}] [expr {$y1 * 0.005 + $dy}] \
+            [expr {$x2 * 0.005 + $dx}] [expr {$y2 * 0.005 + $dy}]]
+    }
+    return $result
+}
+
+array set kit {
+    nfet {sky130_fd_pr__nfet_01v8 ndc psc}
+    nlvt {sky130_fd_pr__nfet_01v8_lvt ndc psc}
+    pfet {sky130_fd_pr__pfet_01v8 pdc nsc}
+    plvt {sky130_fd_pr__pfet_01v8_lvt pdc nsc}
+    nhv {sky130_fd_pr__nfet_g5v0d10v5 mvndc mvpsc}
+    phv {sky130_fd_pr__pfet_g5v0d10v5 mvpdc mvnsc}
+}
+
+# Transistor and resistor bands
+# A band is a row of generated devices side by side, each in its own guard ring, wired to the
+# channel beside it. A transistor is {name kind w l nf diff gates body}, where diff names the net
+# of each of the nf + 1 source and drain stripes and gates the net of each finger. A resistor is
+# {name res width length stripes {end1 end2} body}. Stripes rise on met1 to one met2 bar a net
+# above the band, gate contacts fall to bars below it, and every ring is tapped on the channel's
+# side. A net named with a leading ~ joins nothing outside its own diffusion. Returns the top.
+proc band {x y devices args} {
+    global kit chan
+    set opts [dict merge {-side w -wide {} -gap 2.0} $args]
+    set side [dict get $opts -side]
+    set wide [dict get $opts -wide]
+
+    # Gate nets, which set how far the devices sit above the band's foot
+    set below {}
+    foreach device $devices {
+        lassign $device name kind w l nf diff gates body
+        if {$kind eq "res"} {set body $gates}
+        set nets [expr {$kind ne "res" ? $gates : $nf % 2 ? [lrange $diff 0 0] : $diff}]
+        foreach net $nets {
+            if {$net ni $below && [string index $net 0] ne "~"} {lappend below $net}
+        }
+    }
+    set drop 0.3
+    foreach net $below {
+        set drop [expr {$drop + [barh $wide $net] + 0.15}]
+    }
+
+    # Place the devices and find their stripes and contacts
+    set xd $x
+    set ups {}
+    set downs {}
+    set taps {}
+    set top $y
+    foreach device $devices {
+        lassign $device name kind w l nf diff gates body
+        if {$kind eq "res"} {
+            set body $gates
+            set cell [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
+            set params [list l [g [expr {$l / $nf}]] nx $nf viagl 100 viagr 100]
+            set layers {xpc psc}
+        } else {
+            if {[llength $diff] != $nf + 1 || [llength $gates] != $nf} {
+                error "$name: $nf fingers need [expr {$nf + 1}] stripes and $nf gates"
+            }
+            lassign $kit($kind) cell dc tc
+            set params [list w $w l $l nf $nf topc 0 botc 1 viagl 100 viagr 100]
+            set layers [list $dc pc $tc]
+        }
+        set found [place $name $cell $xd [expr {$y + $drop}] $params $layers]
+        lassign [lindex $found 0] ix1 iy1 ix2 iy2
+        set ring [lindex $found end]
+        set rx [expr {$side eq "w" ? [lindex $ring 0] + 0.085 : [lindex $ring 2] - 0.085}]
+        lappend taps $body $rx [lindex $ring 1] [lindex $ring 3]
+        if {$kind eq "res"} {
+            lassign [lindex $found 1] cx1 cy1 cx2 cy2
+            set pitch [expr {$nf > 1 ? ($cx2 - $cx1 - $w) / ($nf - 1) : 0}]
+            set x0 [expr {$cx1 + $w / 2}]
+            for {set i 0} {$i < $nf - 1} {incr i} {
+                set ends [expr {$i % 2 ? [list $cy1 [expr {$cy1 + 2.1}]] : [list [expr {$cy2 - 2.1}] $cy2]}]
+                rect m1 [expr {$x0 + $i * $pitch - 0.125}] [expr {[lindex $ends 0] + 0.06}] \
+                    [expr {$x0 + ($i + 1) * $pitch + 0.125}] [expr {[lindex $ends 1] - 0.06}]
+            }
+            lassign $diff first last
+            lappend downs $first $x0 [expr {$cy1 + 2.0}] 0.36
+            set xn [expr {$x0 + ($nf - 1) * $pitch}]
+            if {$nf % 2} {
+                lappend ups $last $xn [expr {$cy2 - 2.0}]
+            } else {
+                lappend downs $last $xn [expr {$cy1 + 2.0}] 0.36
+            }
+        } else {
+            lassign [lindex $found 1] sx1 sy1 sx2 sy2
+            set pitch [expr {$nf > 0 ? ($sx2 - $sx1 - 0.17) / $nf : 0}]
+            set x0 [expr {$sx1 + 0.085}]
+            set pady [expr {([lindex $found 2 1] + [lindex $found 2 3]) / 2}]
+            set padw [expr {min($l - 0.04, 1.0)}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend ups [lindex $diff $k] [expr {$x0 + $k * $pitch}] [expr {$sy2 + 0.06}]
+            }
+            for {set i 0} {$i < $nf} {incr i} {
+                lappend downs [lindex $gates $i] [expr {$x0 + ($i + 0.5) * $pitch}] $pady $padw
+            }
+        }
+        set top [expr {max($top, $iy2)}]
+        set xd [expr {$ix2 + [dict get $opts -gap]}]
+    }
+    set ::xmax [expr {max($::xmax, $xd - [dict get $opts -gap])}]
+
+    # Source and drain bars above the band
+    set yb [expr {$top + 0.3}]
+    set above {}
+    foreach {net xk yk} $ups {
+        if {$net ni $above && [string index $net 0] ne "~"} {lappend above $net}
+    }
+    foreach net $above {
+        set h [barh $wide $net]
+        set xs {}
+        foreach {stripe xk yk} $ups {
+            if {$stripe ne $net} continue
+            rect m1 [expr {$xk - 0.115}] [expr {$yk - 0.1}] [expr {$xk + 0.115}] [expr {$yb + $h}]
+            stripe_via $xk [expr {$yb + $h / 2}] $h
+            lappend xs $xk
+        }
+        bar $chan $net [lindex $xs 0] [lindex $xs end] $yb [expr {$yb + $h}]
+        set yb [expr {$yb + $h + 0.15}]
+    }
+    set ytop [expr {$yb + 0.15}]
+
+    # Gate bars below it
+    set yb [expr {$y + $drop - 0.3}]
+    foreach net $below {
+        set h [barh $wide $net]
+        set xs {}
+        foreach {gate xi yi padw} $downs {
+            if {$gate ne $net} continue
+            rect m1 [expr {$xi - max($padw, 0.36) / 2}] [expr {$yb - $h}] \
+                [expr {$xi + max($padw, 0.36) / 2}] [expr {$yi + 0.1}]
+            via 1 $xi [expr {$yb - $h / 2}] 0.26 [expr {max($h - 0.04, 0.26)}]
+            lappend xs $xi
+        }
+        bar $chan $net [lindex $xs 0] [lindex $xs end] [expr {$yb - $h}] $yb
+        set yb [expr {$yb - $h - 0.15}]
+    }
+
+    # Body taps, one bar a net across the rings
+    set bodies {}
+    foreach {net rx ry1 ry2} $taps {
+        if {$net ni $bodies} {lappend bodies $net}
+    }
+    set yb [expr {$y + $drop + 0.9}]
+    foreach net $bodies {
+        set h [barh $wide $net]
+        set xs {}
+        foreach {body rx ry1 ry2} $taps {
+            if {$body ne $net} continue
+            if {$yb < $ry1 + 0.2 || $yb + $h > $ry2 - 0.2} {
+                error "no room for the $net tap at $rx"
+            }
+            stripe_via $rx [expr {$yb + $h / 2}] $h
+            lappend xs $rx
+        }
+        bar $chan $net [lindex $xs 0] [lindex $xs end] $yb [expr {$yb + $h}]
+        set yb [expr {$yb + $h + 0.15}]
+    }
+    return $ytop
+}
+
+proc barh {wide net} {
+    if {[dict exists $wide $net]} {return [dict get $wide $net]}
+    return 0.3
+}
+
+# Fingers in pairs around drains, sources shared. Each item of drains is {drain gate} for one
+# pair. With dummies, an extra finger at each end is tied to the source. Returns {diff gates}.
+proc pairs {source drains {dummies 1}} {
+    set diff [lrepeat [expr {$dummies + 1}] $source]
+    set gates [lrepeat $dummies $source]
+    foreach pair $drains {
+        lassign $pair drain gate
+        lappend diff $drain $source
+        lappend gates $gate $gate
+    }
+    if {$dummies} {
+        lappend diff $source
+        lappend gates $source
+    }
+    return [list $diff $gates]
+}
+
+# The order ABBA ABBA ... for n pairs of each of two devices
+proc abba {n a b} {
+    set order {}
+    for {set p 0} {$p < 2 * $n} {incr p} {
+        lappend order [expr {$p % 4 == 0 || $p % 4 == 3 ? $a : $b}]
+    }
+    return $order
+}
+
+# A device spec from a diff and gates list
+proc fet {name kind w l pattern body} {
+    lassign $pattern diff gates
+    list $name $kind $w $l [llength $gates] $diff $gates $body
+}
+
+# A cap_mim_m3_1 array with its lower left corner at (x, y). Its bottom plates are merged into
+# one met3 sheet and its top plates are joined by a met4 bus along the lower edge. Returns
+# {x1 y1 x2 y2 bus_x1 bus_x2}.
+proc mim {name x y nx ny} {
+    global mim_unit
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 $x $y \
+        [list w $mim_unit l $mim_unit nx $nx ny $ny bconnect 0] {}] whole
+    lassign $whole x1 y1 x2 y2
+    set pitch [expr {$mim_unit + 3.06}]
+    rect m3 $x1 [expr {$y1 + 0.6}] $x2 [expr {$y2 - 0.6}]
+    set bx1 [expr {$x1 + $mim_unit / 2 - 0.06}]
+    set bx2 [expr {$x1 + ($nx - 1) * $pitch + $mim_unit / 2 + 0.46}]
+    rect m4 $bx1 [expr {$y1 - 1.0}] $bx2 [expr {$y1 + 0.3}]
+    return [list $x1 $y1 $x2 $y2 $bx1 $bx2]
+}
+
+# Extend a capacitor's foot bus to a track and drop onto it. The drop sits below the bus, so
+# that the track ends 1.34 um short of the capacitors.
+proc bus_to {chan net box fy} {
+    global track
+    lassign $track($chan,$net) x width
+    rect m4 [expr {min($x - $width / 2, [lindex $box 4])}] [expr {$fy - 1.0}] \
+        [expr {max($x + $width / 2, [lindex $box 5])}] [expr {$fy + 0.3}]
+    rect m4 [expr {$x - $width / 2}] [expr {$fy - 1.6}] [expr {$x + $width / 2}] [expr {$fy - 0.9}]
+    via 3 $x [expr {$fy - 1.3}] [expr {$width - 0.1}] 0.32
+    lappend ::span($chan,$net) [expr {$fy - 1.55}] [expr {$fy - 1.05}]
+}
+
+# Run a track up into a bottom plate sheet
+proc sheet_to {chan net fy} {
+    lappend ::span($chan,$net) [expr {$fy + 3.0}]
+}
+
+# A met4 strap from a capacitor's foot bus at y1..y2 to a track
+proc strap_to {chan net x y1 y2} {
+    global track
+    lassign $track($chan,$net) xt width
+    rect m4 [expr {min($x, $xt - $width / 2)}] $y1 [expr {max($x, $xt + $width / 2)}] $y2
+    via 3 $xt [expr {($y1 + $y2) / 2}] [expr {$width - 0.1}] [expr {$y2 - $y1 - 0.1}]
+    lappend ::span($chan,$net) $y1 $y2
+}
+
+# Columns of units of ny rows, the last one shorter, and one top plate bus along the foot
+proc mim_field {name x y units ny} {
+    set full [expr {$units / $ny}]
+    set rest [expr {$units % $ny}]
+    set box [mim $name $x $y $full $ny]
+    if {$rest} {
+        set more [mim ${name}_rest [expr {[lindex $box 2] + 1.2}] $y 1 $rest]
+        lset box 2 [lindex $more 2]
+        lset box 5 [lindex $more 5]
+        rect m4 [lindex $box 4] [expr {$y - 1.0}] [lindex $box 5] [expr {$y + 0.3}]
+        rect m3 [lindex $box 0] [expr {$y + 0.6}] [lindex $box 2] [expr {[lindex $more 3] - 0.6}]
+    }
+    return $box
+}
+
+# Shunt device, sense replica and diodes
+proc shunt_block {x y} {
+    global chan m2_fingers m2_replica_fingers m2_finger_w diode_fingers diode_finger_w \
+        rref_length rref_stripes
+    set chan shunt
+    set dx [expr {[channel shunt $x {{GND 1.0} {VOUT 1.0} {RET 1.0} {G 0.6} SENSE REF IREF}] + 1.0}]
+
+    # Spread the replica's pairs along M2
+    set drains [expr {($m2_fingers + $m2_replica_fingers) / 2}]
+    set replicas [expr {$m2_replica_fingers / 2}]
+    set sense {}
+    for {set i 0} {$i < $replicas} {incr i} {
+        lappend sense [expr {int(($i + 0.5) * $drains / $replicas)}]
+    }
+    set order {}
+    for {set p 0} {$p < $drains} {incr p} {
+        lappend order [expr {$p in $sense ? {SENSE G} : {RET G}}]
+    }
+    set y [band $dx $y [list [fet m2 pfet $m2_finger_w 0.5 [pairs VOUT $order] VOUT]] \
+        -wide {VOUT 1.0 RET 1.0}]
+
+    # Interleave the sense and reference diodes
+    set order [abba [expr {$diode_fingers / 2}] {SENSE SENSE} {IREF REF}]
+    set y [band $dx [expr {$y + 0.5}] [list \
+        [fet diodes nfet $diode_finger_w 2 [pairs GND $order] GND] \
+        [list rref res 0.35 $rref_length $rref_stripes {IREF REF} GND] \
+    ]]
+    return $y
+}
+
+# Folded-cascode OTA and the clamp on G
+proc ota_block {x y} {
+    global chan ota_pair_w ota_pair_fingers ota_fold_fingers
+    set chan ota
+    set dx [expr {[channel ota $x {{GND 1.0} {VOUT 1.0} {G 0.6} PBIAS NBIAS VCASN VCASP
+        TAIL FOLDREF FOLDFB VREF FB MIRROR SINKFB SINKREF CLAMPREF CLAMPTAIL CLAMPDIODE
+        CLAMPGATE GCLAMP REF}] + 1.0}]
+
+    # Input pair, tail and REF copies
+    set pair [pairs TAIL [abba [expr {$ota_pair_fingers / 2}] {FOLDREF VREF} {FOLDFB FB}]]
+    set y [band $dx $y [list \
+        [fet pair nlvt [expr {double($ota_pair_w) / $ota_pair_fingers}] 0.5 $pair GND] \
+        [fet tail nfet 4 2 [pairs GND [lrepeat 5 {TAIL NBIAS}] 0] GND] \
+        [list pbias_sink nfet 4 2 2 {PBIAS GND PBIAS} {REF REF} GND] \
+        [list nbias_units nfet 4 2 2 {NBIAS GND VCASP} {NBIAS NBIAS} GND] \
+        [list clamp_sink nfet 4 2 2 {GND ~CLAMPMID CLAMPREF} {NBIAS NBIAS} GND] \
+        [list vcasn_diode nfet 1 16 1 {VCASN GND} VCASN GND] \
+    ]]
+
+    # Output sinks and cascodes, clamp mirror and pull-down
+    set pulldown CLAMPGATE
+    for {set i 0} {$i < 12} {incr i} {lappend pulldown [expr {$i % 2 ? "G" : "GND"}]}
+    lappend pulldown GND
+    set y [band $dx [expr {$y + 0.5}] [list \
+        [list cascode_fb nfet 6 1 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
+        [list cascode_ref nfet 6 1 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
+        [fet mirror nfet 2 2 [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
+        [list clamp_mirror nlvt 8 2 2 {CLAMPDIODE GND CLAMPGATE} {CLAMPDIODE CLAMPDIODE} GND] \
+        [list pulldown nfet 1 0.5 13 $pulldown [lrepeat 13 CLAMPGATE] GND] \
+    ]]
+
+    # Folded sources, an odd finger of each at the ends
+    set diff {FOLDFB FOLDFB VOUT}
+    set gates {FOLDFB PBIAS}
+    for {set p 0} {$p < $ota_fold_fingers - 1} {incr p} {
+        lappend diff [expr {$p % 2 ? "FOLDFB" : "FOLDREF"}] VOUT
+        lappend gates PBIAS PBIAS
+    }
+    lappend diff FOLDREF FOLDREF
+    lappend gates PBIAS FOLDREF
+    set y [band $dx [expr {$y + 0.5}] [list [fet fold plvt 4 4 [list $diff $gates] VOUT]]]
+
+    # PBIAS copies, VCASP stack, clamp replica, PMOS cascodes and the clamp's pair
+    set clamp [pairs CLAMPTAIL [abba 2 {CLAMPDIODE GCLAMP} {CLAMPGATE CLAMPREF}]]
+    set y [band $dx [expr {$y + 0.5}] [list \
+        [fet clamp_tail plvt 4 4 [pairs VOUT [lrepeat 6 {CLAMPTAIL PBIAS}] 0] VOUT] \
+        [list pbias_diode plvt 4 4 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
+        [list pbias_copies plvt 4 4 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
+        [list vcasp_stack plvt 2 6 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
+        [list clamp_replica pfet 8 0.5 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
+        [list cascode_pfb plvt 8 1 2 {FOLDFB G FOLDFB} {VCASP VCASP} VOUT] \
+        [list cascode_pref plvt 8 1 2 {FOLDREF MIRROR FOLDREF} {VCASP VCASP} VOUT] \
+        [fet clamp_pair plvt 8 1 $clamp VOUT] \
+    ]]
+    return $y
+}
+
+# Current-loop transconductor TA1
+proc gm_block {x y} {
+    global chan ta1_pair_w rdeg_length rdeg_stripes
+    set chan gm
+    set dx [expr {[channel gm $x {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 0.6} pbias bias_low
+        tail_a tail_b drain_a drain_b SENSEGM REF sink_a sink_b mirror mirror_low
+        source_low}] + 1.0}]
+
+    # NMOS diodes and sinks, common centroid over two rows
+    foreach name {diodes_a diodes_b} order {{{drain_a drain_a} {sink_b drain_b}}
+                                            {{sink_a drain_a} {drain_b drain_b}}} {
+        set y [band $dx $y [list [fet $name nfet 2.5 20 [pairs GND $order] GND]]]
+        set y [expr {$y + 0.5}]
+    }
+
+    # PMOS mirror, common centroid over two rows
+    foreach name {mirror_a mirror_b} order {{{mirror_low mirror} {source_low mirror}}
+                                            {{source_low mirror} {mirror_low mirror}}} {
+        set y [band $dx $y [list [fet $name phv 2.5 20 [pairs VIN $order] VIN]]]
+        set y [expr {$y + 1.0}]
+    }
+
+    # Tails, pbias stack and mirror cascodes
+    set y [band $dx $y [list \
+        [list tails phv 5 20 2 {tail_a VIN tail_b} {pbias pbias} VIN] \
+        [list pbias_stack phv 5 20 2 {VIN ~bias_top pbias} {pbias pbias} VIN] \
+        [list mirror_cascode phv 5 1 4 {mirror_low mirror mirror_low mirror mirror_low} \
+            [lrepeat 4 pbias] VIN] \
+        [list source_cascode phv 5 1 4 {source_low GATE source_low GATE source_low} \
+            [lrepeat 4 pbias] VIN] \
+    ] -gap 2.5]
+    set y [expr {$y + 1.0}]
+
+    # Input pair in four wells, NMOS cascodes, bias units and the degeneration
+    set w [expr {$ta1_pair_w / 8.0}]
+    set devices {}
+    foreach half {1 2 3 4} side {a b b a} gate {SENSEGM REF REF SENSEGM} {
+        set drains [list [list drain_$side $gate] [list drain_$side $gate]]
+        lappend devices [fet pair$half phv $w 2 [pairs tail_$side $drains] tail_$side]
+    }
+    lappend devices \
+        [list bias_cascode nhv 10 1 1 {pbias bias_low} VOUT GND] \
+        [list sink_a_stack nhv 10 1 2 {sink_a ~stack_a GATE} {VOUT pbias} GND] \
+        [list sink_b_stack nhv 10 1 2 {sink_b ~stack_b mirror} {VOUT pbias} GND] \
+        [list bias_units nfet 4 2 2 {GND ~bias_stack bias_low} {REF REF} GND] \
+        [list rdeg res 0.35 $rdeg_length $rdeg_stripes {tail_a tail_b} GND]
+    set y [band $dx $y $devices -gap 2.5]
+    return $y
+}
+
+# Rail current source, its cascode and the cascode's bias
+proc source_block {x y} {
+    global chan m1_w m1_fingers m1c_w m1c_fingers
+    set chan source
+    set dx [expr {[channel source $x {{VIN 2.0} {GATE 1.0} {GND 1.0} {MID 2.0} {VOUT 2.0}
+        VCAS CASLOW REF VB}] + 1.0}]
+    set y [band $dx $y [list \
+        [list vcas_diode phv 0.42 2 1 {VCAS VIN} VCAS VIN] \
+        [list vcas_cascode nhv 2 1 1 {VCAS CASLOW} VB GND] \
+        [list vcas_sink nfet 4 2 3 {CASLOW GND CASLOW GND} {REF REF REF} GND] \
+    ] -gap 2.5]
+
+    # M1 below its cascode, so that GATE stays away from VOUT
+    set diff {}
+    for {set k 0} {$k <= $m1_fingers} {incr k} {lappend diff [expr {$k % 2 ? "MID" : "VIN"}]}
+    set y [band $dx [expr {$y + 1.0}] [list \
+        [list m1 phv [expr {double($m1_w) / $m1_fingers}] 1 $m1_fingers $diff [lrepeat $m1_fingers GATE] VIN] \
+    ] -wide {VIN 2.0 MID 2.0 GATE 1.0}]
+    set diff {}
+    for {set k 0} {$k <= $m1c_fingers} {incr k} {lappend diff [expr {$k % 2 ? "VOUT" : "MID"}]}
+    set y [band $dx [expr {$y + 1.0}] [list \
+        [list m1c phv [expr {double($m1c_w) / $m1c_fingers}] 0.5 $m1c_fingers $diff [lrepeat $m1c_fingers VCAS] MID] \
+    ] -wide {MID 2.0 VOUT 2.0}]
+    return $y
+}
+
+# Draw the core
+drc off
+load alphashunt_core
+set pitch [expr {$mim_unit + 3.06}]
+set xmax 0
+
+# Transistors, the OTA at the left with the shunt over it, then TA1 and the source, whose
+# channel lies under the decoupling's bottom plate
+puts "drawing the OTA"
+set top(ota) [ota_block 0 0]
+set right(ota) $xmax
+puts "drawing the shunt device"
+set top(shunt) [shunt_block 20 [expr {$top(ota) + 1.0}]]
+puts "drawing TA1"
+set xmax 0
+set top(gm) [gm_block [expr {$right(ota) + 3.0}] 0]
+puts "drawing the source"
+set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
+set top(source) [source_block [expr {max($xmax + 3.0, $field_cdec + 0.5)}] 0]
+
+# CCAS beside the source, its plates on VCAS and VIN
+puts "drawing CCAS"
+lassign [mim ccas [expr {$xmax + 3.0}] 16 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
+strap_to source VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
+
+# Lanes over the transistors
+lane GATE 0.5 1.0 {gm source}
+lane VIN 1.9 2.0 {gm source}
+lane REF 4.3 0.4 {shunt ota gm source}
+lane GND 5.1 3.0 {shunt ota gm source}
+lane VOUT 8.5 3.0 {shunt ota gm source}
+
+# Capacitor field: CG, the output capacitor and CDEC side by side, their feet on one line
+puts "drawing the capacitor field"
+set fy [expr {max($top(ota), $top(shunt), $top(gm), $top(source), $cy2) + 3.0}]
+set cg [mim_field cg 0 $fy $cg_units $cg_units]
+set cout [mim_field cout $pitch $fy $cout_units $cap_rows]
+set cdec [mim_field cdec $field_cdec $fy $cdec_units $cap_rows]
+rect m3 [lindex $cg 2] [expr {$fy + 0.6}] [lindex $cout 0] [expr {[lindex $cg 3] - 0.6}]
+rect m3 $cx1 [expr {$cy2 - 0.6}] $cx2 [expr {$fy + 0.6}]
+
+# Join the plates to the channels
+bus_to ota G $cg $fy
+bus_to shunt G $cg $fy
+bus_to gm VOUT $cout $fy
+bus_to source GATE $cdec $fy
+sheet_to ota GND $fy
+sheet_to shunt GND $fy
+sheet_to gm GND $fy
+sheet_to source VIN $fy
+
+tracks
+
+# Ports
+foreach {chan net} {source VIN source VOUT ota VREF ota FB shunt IREF source GATE ota G
+                    ota GCLAMP shunt SENSE gm SENSEGM shunt REF source VB shunt RET gm GND} {
+    port $chan $net
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/alphashunt_core.gds
+puts "wrote build/layout/alphashunt_core.gds"
+quit -noprompt
