@@ -309,6 +309,17 @@ proc barh {wide net} {
     return 0.3
 }
 
+# A substrate ring on the box's edges, tapped to the channel's track at its lower left corner
+proc guard {net x1 y1 x2 y2} {
+    global chan
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    sky130::subconn_guard_draw
+    set xt [expr {$x1 + 0.6}]
+    rect mcon [expr {$xt - 0.085}] [expr {$y1 - 0.085}] [expr {$xt + 0.085}] [expr {$y1 + 0.085}]
+    stripe_via $xt $y1 0.3
+    bar $chan $net $xt $xt [expr {$y1 - 0.15}] [expr {$y1 + 0.15}]
+}
+
 # Fingers in pairs around drains, sources shared. Each item of drains is {drain gate} for one
 # pair. With dummies, an extra finger at each end is tied to the source. Returns {diff gates}.
 proc pairs {source drains {dummies 1}} {
@@ -398,47 +409,35 @@ proc mim_field {name x y units ny} {
     return $box
 }
 
-# Shunt device, sense replica and diodes
-proc shunt_block {x y} {
-    global chan m2_fingers m2_replica_fingers m2_finger_w diode_fingers diode_finger_w \
+# Shunt device with its replica spread along it, sense and reference diodes, REF's filter
+proc shunt_band {x y} {
+    global m2_fingers m2_replica_fingers m2_finger_w diode_fingers diode_finger_w \
         rref_length rref_stripes
-    set chan shunt
-    set dx [expr {[channel shunt $x {{GND 1.0} {VOUT 1.0} {RET 1.0} {G 0.6} SENSE REF IREF}] + 1.0}]
-
-    # Spread the replica's pairs along M2
     set drains [expr {($m2_fingers + $m2_replica_fingers) / 2}]
     set replicas [expr {$m2_replica_fingers / 2}]
     set sense {}
     for {set i 0} {$i < $replicas} {incr i} {
         lappend sense [expr {int(($i + 0.5) * $drains / $replicas)}]
     }
-    set order {}
+    set m2 {}
     for {set p 0} {$p < $drains} {incr p} {
-        lappend order [expr {$p in $sense ? {SENSE G} : {RET G}}]
+        lappend m2 [expr {$p in $sense ? {SENSE G} : {RET G}}]
     }
-    set y [band $dx $y [list [fet m2 pfet $m2_finger_w 0.5 [pairs VOUT $order] VOUT]] \
-        -wide {VOUT 1.0 RET 1.0}]
-
-    # Interleave the sense and reference diodes
-    set order [abba [expr {$diode_fingers / 2}] {SENSE SENSE} {IREF REF}]
-    set y [band $dx [expr {$y + 0.5}] [list \
-        [fet diodes nfet $diode_finger_w 2 [pairs GND $order] GND] \
+    set diodes [abba [expr {$diode_fingers / 2}] {SENSE SENSE} {IREF REF}]
+    band $x $y [list \
+        [fet m2 pfet $m2_finger_w 0.5 [pairs VOUT $m2] VOUT] \
+        [fet diodes nfet $diode_finger_w 2 [pairs GND $diodes] GND] \
         [list rref res 0.35 $rref_length $rref_stripes {IREF REF} GND] \
-    ]]
-    return $y
+    ] -wide {VOUT 1.0 RET 1.0}
 }
 
 # Folded-cascode OTA and the clamp on G
-proc ota_block {x y} {
-    global chan ota_pair_w ota_pair_fingers ota_fold_fingers
-    set chan ota
-    set dx [expr {[channel ota $x {{GND 1.0} {VOUT 1.0} {G 0.6} PBIAS NBIAS VCASN VCASP
-        TAIL FOLDREF FOLDFB VREF FB MIRROR SINKFB SINKREF CLAMPREF CLAMPTAIL CLAMPDIODE
-        CLAMPGATE GCLAMP REF}] + 1.0}]
+proc ota_bands {x y} {
+    global ota_pair_w ota_pair_fingers ota_fold_fingers
 
     # Input pair, tail and REF copies
     set pair [pairs TAIL [abba [expr {$ota_pair_fingers / 2}] {FOLDREF VREF} {FOLDFB FB}]]
-    set y [band $dx $y [list \
+    set y [band $x $y [list \
         [fet pair nlvt [expr {double($ota_pair_w) / $ota_pair_fingers}] 0.5 $pair GND] \
         [fet tail nfet 4 2 [pairs GND [lrepeat 5 {TAIL NBIAS}] 0] GND] \
         [list pbias_sink nfet 4 2 2 {PBIAS GND PBIAS} {REF REF} GND] \
@@ -451,7 +450,7 @@ proc ota_block {x y} {
     set pulldown CLAMPGATE
     for {set i 0} {$i < 12} {incr i} {lappend pulldown [expr {$i % 2 ? "G" : "GND"}]}
     lappend pulldown GND
-    set y [band $dx [expr {$y + 0.5}] [list \
+    set y [band $x [expr {$y + 0.5}] [list \
         [list cascode_fb nfet 6 1 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
         [list cascode_ref nfet 6 1 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
         [fet mirror nfet 2 2 [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
@@ -468,11 +467,11 @@ proc ota_block {x y} {
     }
     lappend diff FOLDREF FOLDREF
     lappend gates PBIAS FOLDREF
-    set y [band $dx [expr {$y + 0.5}] [list [fet fold plvt 4 4 [list $diff $gates] VOUT]]]
+    set y [band $x [expr {$y + 0.5}] [list [fet fold plvt 4 4 [list $diff $gates] VOUT]]]
 
     # PBIAS copies, VCASP stack, clamp replica, PMOS cascodes and the clamp's pair
     set clamp [pairs CLAMPTAIL [abba 2 {CLAMPDIODE GCLAMP} {CLAMPGATE CLAMPREF}]]
-    set y [band $dx [expr {$y + 0.5}] [list \
+    set y [band $x [expr {$y + 0.5}] [list \
         [fet clamp_tail plvt 4 4 [pairs VOUT [lrepeat 6 {CLAMPTAIL PBIAS}] 0] VOUT] \
         [list pbias_diode plvt 4 4 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
         [list pbias_copies plvt 4 4 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
@@ -486,29 +485,25 @@ proc ota_block {x y} {
 }
 
 # Current-loop transconductor TA1
-proc gm_block {x y} {
-    global chan ta1_pair_w rdeg_length rdeg_stripes
-    set chan gm
-    set dx [expr {[channel gm $x {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 0.6} pbias bias_low
-        tail_a tail_b drain_a drain_b SENSEGM REF sink_a sink_b mirror mirror_low
-        source_low}] + 1.0}]
+proc gm_bands {x y} {
+    global ta1_pair_w rdeg_length rdeg_stripes
 
     # NMOS diodes and sinks, common centroid over two rows
     foreach name {diodes_a diodes_b} order {{{drain_a drain_a} {sink_b drain_b}}
                                             {{sink_a drain_a} {drain_b drain_b}}} {
-        set y [band $dx $y [list [fet $name nfet 2.5 20 [pairs GND $order] GND]]]
+        set y [band $x $y [list [fet $name nfet 2.5 20 [pairs GND $order] GND]]]
         set y [expr {$y + 0.5}]
     }
 
     # PMOS mirror, common centroid over two rows
     foreach name {mirror_a mirror_b} order {{{mirror_low mirror} {source_low mirror}}
                                             {{source_low mirror} {mirror_low mirror}}} {
-        set y [band $dx $y [list [fet $name phv 2.5 20 [pairs VIN $order] VIN]]]
+        set y [band $x $y [list [fet $name phv 2.5 20 [pairs VIN $order] VIN]]]
         set y [expr {$y + 1.0}]
     }
 
     # Tails, pbias stack and mirror cascodes
-    set y [band $dx $y [list \
+    set y [band $x $y [list \
         [list tails phv 5 20 2 {tail_a VIN tail_b} {pbias pbias} VIN] \
         [list pbias_stack phv 5 20 2 {VIN ~bias_top pbias} {pbias pbias} VIN] \
         [list mirror_cascode phv 5 1 4 {mirror_low mirror mirror_low mirror mirror_low} \
@@ -531,34 +526,33 @@ proc gm_block {x y} {
         [list sink_b_stack nhv 10 1 2 {sink_b ~stack_b mirror} {VOUT pbias} GND] \
         [list bias_units nfet 4 2 2 {GND ~bias_stack bias_low} {REF REF} GND] \
         [list rdeg res 0.35 $rdeg_length $rdeg_stripes {tail_a tail_b} GND]
-    set y [band $dx $y $devices -gap 2.5]
+    set y [band $x $y $devices -gap 2.5]
     return $y
 }
 
 # Rail current source, its cascode and the cascode's bias
-proc source_block {x y} {
-    global chan m1_w m1_fingers m1c_w m1c_fingers
-    set chan source
-    set dx [expr {[channel source $x {{VIN 2.0} {GATE 1.0} {GND 1.0} {MID 2.0} {VOUT 2.0}
-        VCAS CASLOW REF VB}] + 1.0}]
-    set y [band $dx $y [list \
+proc source_bands {x y} {
+    global m1_w m1_fingers m1c_w m1c_fingers
+    set y [band $x $y [list \
         [list vcas_diode phv 0.42 2 1 {VCAS VIN} VCAS VIN] \
         [list vcas_cascode nhv 2 1 1 {VCAS CASLOW} VB GND] \
         [list vcas_sink nfet 4 2 3 {CASLOW GND CASLOW GND} {REF REF REF} GND] \
     ] -gap 2.5]
 
-    # M1 below its cascode, so that GATE stays away from VOUT
+    # M1 below its cascode, so that GATE stays away from VOUT, both inside one substrate ring
+    set ring_y [expr {$y + 0.5}]
     set diff {}
     for {set k 0} {$k <= $m1_fingers} {incr k} {lappend diff [expr {$k % 2 ? "MID" : "VIN"}]}
-    set y [band $dx [expr {$y + 1.0}] [list \
+    set y [band $x [expr {$y + 1.5}] [list \
         [list m1 phv [expr {double($m1_w) / $m1_fingers}] 1 $m1_fingers $diff [lrepeat $m1_fingers GATE] VIN] \
     ] -wide {VIN 2.0 MID 2.0 GATE 1.0}]
     set diff {}
     for {set k 0} {$k <= $m1c_fingers} {incr k} {lappend diff [expr {$k % 2 ? "VOUT" : "MID"}]}
-    set y [band $dx [expr {$y + 1.0}] [list \
+    set y [band $x [expr {$y + 1.0}] [list \
         [list m1c phv [expr {double($m1c_w) / $m1c_fingers}] 0.5 $m1c_fingers $diff [lrepeat $m1c_fingers VCAS] MID] \
     ] -wide {MID 2.0 VOUT 2.0}]
-    return $y
+    guard GND [expr {$x - 0.6}] $ring_y [expr {$::xmax + 1.0}] [expr {$y + 0.3}]
+    return [expr {$y + 0.6}]
 }
 
 # Draw the core
@@ -567,19 +561,29 @@ load alphashunt_core
 set pitch [expr {$mim_unit + 3.06}]
 set xmax 0
 
-# Transistors, the OTA at the left with the shunt over it, then TA1 and the source, whose
-# channel lies under the decoupling's bottom plate
-puts "drawing the OTA"
-set top(ota) [ota_block 0 0]
-set right(ota) $xmax
-puts "drawing the shunt device"
-set top(shunt) [shunt_block 20 [expr {$top(ota) + 1.0}]]
+# Transistors: the OTA with the shunt device over it, TA1, and the source, whose channel lies
+# under CDEC's bottom plate. Each group is wired to the channel on its left.
+puts "drawing the OTA and the shunt device"
+set chan left
+set x [channel left 0 {{GND 1.0} {VOUT 1.0} {G 0.6} {RET 1.0} PBIAS NBIAS VCASN VCASP TAIL
+    FOLDREF FOLDFB VREF FB MIRROR SINKFB SINKREF CLAMPREF CLAMPTAIL CLAMPDIODE CLAMPGATE
+    GCLAMP SENSE IREF REF}]
+set y [ota_bands [expr {$x + 1.0}] 0]
+set top(left) [shunt_band [expr {$x + 1.0}] [expr {$y + 0.5}]]
+
 puts "drawing TA1"
-set xmax 0
-set top(gm) [gm_block [expr {$right(ota) + 3.0}] 0]
+set chan gm
+set x [channel gm [expr {$xmax + 3.0}] {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 0.6} pbias
+    bias_low tail_a tail_b drain_a drain_b SENSEGM REF sink_a sink_b mirror mirror_low
+    source_low}]
+set top(gm) [gm_bands [expr {$x + 1.0}] 0]
+
 puts "drawing the source"
+set chan source
 set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
-set top(source) [source_block [expr {max($xmax + 3.0, $field_cdec + 0.5)}] 0]
+set x [channel source [expr {max($xmax + 3.0, $field_cdec + 0.5)}] {{VIN 2.0} {GATE 1.0}
+    {GND 1.0} {MID 2.0} {VOUT 2.0} VCAS CASLOW REF VB}]
+set top(source) [source_bands [expr {$x + 1.0}] 0]
 
 # CCAS beside the source, its plates on VCAS and VIN
 puts "drawing CCAS"
@@ -589,13 +593,13 @@ strap_to source VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
 # Lanes over the transistors
 lane GATE 0.5 1.0 {gm source}
 lane VIN 1.9 2.0 {gm source}
-lane REF 4.3 0.4 {shunt ota gm source}
-lane GND 5.1 3.0 {shunt ota gm source}
-lane VOUT 8.5 3.0 {shunt ota gm source}
+lane REF 4.3 0.4 {left gm source}
+lane GND 5.1 3.0 {left gm source}
+lane VOUT 8.5 3.0 {left gm source}
 
 # Capacitor field: CG, the output capacitor and CDEC side by side, their feet on one line
 puts "drawing the capacitor field"
-set fy [expr {max($top(ota), $top(shunt), $top(gm), $top(source), $cy2) + 3.0}]
+set fy [expr {max($top(left), $top(gm), $top(source), $cy2) + 3.0}]
 set cg [mim_field cg 0 $fy $cg_units $cg_units]
 set cout [mim_field cout $pitch $fy $cout_units $cap_rows]
 set cdec [mim_field cdec $field_cdec $fy $cdec_units $cap_rows]
@@ -603,20 +607,18 @@ rect m3 [lindex $cg 2] [expr {$fy + 0.6}] [lindex $cout 0] [expr {[lindex $cg 3]
 rect m3 $cx1 [expr {$cy2 - 0.6}] $cx2 [expr {$fy + 0.6}]
 
 # Join the plates to the channels
-bus_to ota G $cg $fy
-bus_to shunt G $cg $fy
+bus_to left G $cg $fy
 bus_to gm VOUT $cout $fy
 bus_to source GATE $cdec $fy
-sheet_to ota GND $fy
-sheet_to shunt GND $fy
+sheet_to left GND $fy
 sheet_to gm GND $fy
 sheet_to source VIN $fy
 
 tracks
 
 # Ports
-foreach {chan net} {source VIN source VOUT ota VREF ota FB shunt IREF source GATE ota G
-                    ota GCLAMP shunt SENSE gm SENSEGM shunt REF source VB shunt RET gm GND} {
+foreach {chan net} {source VIN source VOUT left VREF left FB left IREF source GATE left G
+                    left GCLAMP left SENSE gm SENSEGM left REF source VB left RET gm GND} {
     port $chan $net
 }
 
