@@ -1,29 +1,100 @@
 # alphashunt core layout
 
-# Sizes and counts. A finger's w is the kit's w divided by the fingers drawn.
+# Device sizes as in cells/: w over all fingers, l, and the fingers drawn. A resistor gives its
+# width, length and stripes.
+set sizes {
+    source      XM1     1200  1    48
+    source      XM1C    1650  0.5  60
+    source      XMCD    0.42  2    1
+    source      XMCN    2     1    1
+    source      XMCR    12    2    3
+    current_gm  XMBN1   4     2    1
+    current_gm  XMBN2   4     2    1
+    current_gm  XMBC    10    1    1
+    current_gm  XMBP1   5     20   1
+    current_gm  XMBP2   5     20   1
+    current_gm  XMTA    5     20   1
+    current_gm  XMTB    5     20   1
+    current_gm  XMIA    100   2    8
+    current_gm  XMIB    100   2    8
+    current_gm  XRDEG   0.35  131  10
+    current_gm  XMDA    5     20   2
+    current_gm  XMDB    5     20   2
+    current_gm  XMSN    5     20   2
+    current_gm  XMMN    5     20   2
+    current_gm  XMSC    10    1    1
+    current_gm  XMSU    10    1    1
+    current_gm  XMMC    10    1    1
+    current_gm  XMMU    10    1    1
+    current_gm  XMPM    10    20   4
+    current_gm  XMPO    10    20   4
+    current_gm  XMPMC   20    1    4
+    current_gm  XMPOC   20    1    4
+    shunt       XM2     800   0.5  100
+    shunt       XM2R    32    0.5  4
+    shunt       XMS     40    2    10
+    shunt       XMR     40    2    10
+    shunt       XRREF   0.35  50   5
+    voltage_ota XMR1    8     2    2
+    voltage_ota XMPB    8     4    2
+    voltage_ota XMPN    4     4    1
+    voltage_ota XMNB    4     2    1
+    voltage_ota XMPV    4     4    1
+    voltage_ota XMNV    1     16   1
+    voltage_ota XMNP    4     2    1
+    voltage_ota XMPP1   2     6    1
+    voltage_ota XMPP2   2     6    1
+    voltage_ota XMT     40    2    10
+    voltage_ota XMIP    40    0.5  4
+    voltage_ota XMIN    40    0.5  4
+    voltage_ota XMSP    44    4    11
+    voltage_ota XMSM    44    4    11
+    voltage_ota XMCP    16    1    2
+    voltage_ota XMCM    16    1    2
+    voltage_ota XMKP    12    1    2
+    voltage_ota XMKM    12    1    2
+    voltage_ota XMBP    4     2    2
+    voltage_ota XMBM    4     2    2
+    voltage_ota XMRS    4     2    1
+    voltage_ota XMRT    4     2    1
+    voltage_ota XMRP    8     0.5  1
+    voltage_ota XMCT    48    4    12
+    voltage_ota XMCA    32    1    4
+    voltage_ota XMCB    32    1    4
+    voltage_ota XMCM1   8     2    1
+    voltage_ota XMCM2   8     2    1
+    voltage_ota XMCD    1     0.5  1
+    voltage_ota XMPD    12    0.5  12
+}
+
+# Capacitor units of 30 um by 30 um
 set cout_units 56
 set cdec_units 28
 set ccas_units 2
 set cg_units 6
 set cap_rows 7
 set mim_unit 30
-set m1_w 1200
-set m1_fingers 48
-set m1c_w 1650
-set m1c_fingers 60
-set m2_fingers 100
-set m2_replica_fingers 4
-set m2_finger_w 8
-set diode_fingers 10
-set diode_finger_w 4
-set rref_length 50
-set rref_stripes 5
-set rdeg_length 131
-set rdeg_stripes 10
-set ta1_pair_w 100
-set ota_pair_w 40
-set ota_pair_fingers 4
-set ota_fold_fingers 11
+
+foreach {cell device w l fingers} $sizes {
+    set size($cell,$device) [list $w $l $fingers]
+}
+
+# Finger width, length and count of a device
+proc finger {cell device} {
+    lassign $::size($cell,$device) w l fingers
+    list [expr {double($w) / $fingers}] $l $fingers
+}
+
+# Finger width and length shared by devices drawn on one diffusion
+proc shared {cell args} {
+    set first [lrange [finger $cell [lindex $args 0]] 0 1]
+    foreach device $args {
+        if {[lrange [finger $cell $device] 0 1] ne $first} {
+            error "$cell: $args share one diffusion and need equal fingers"
+        }
+    }
+    return $first
+}
 
 # Drawing primitives
 proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
@@ -409,12 +480,20 @@ proc mim_field {name x y units ny} {
     return $box
 }
 
-# Shunt device with its replica spread along it, sense and reference diodes, REF's filter
+# Alternate two nets along the nf + 1 stripes of a diffusion, starting with the first
+proc alternate {nf first second} {
+    set diff {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend diff [expr {$k % 2 ? $second : $first}]
+    }
+    return $diff
+}
+
+# Shunt device with its replica spread along it
 proc shunt_band {x y} {
-    global m2_fingers m2_replica_fingers m2_finger_w diode_fingers diode_finger_w \
-        rref_length rref_stripes
-    set drains [expr {($m2_fingers + $m2_replica_fingers) / 2}]
-    set replicas [expr {$m2_replica_fingers / 2}]
+    lassign [shared shunt XM2 XM2R] w l
+    set drains [expr {([lindex [finger shunt XM2] 2] + [lindex [finger shunt XM2R] 2]) / 2}]
+    set replicas [expr {[lindex [finger shunt XM2R] 2] / 2}]
     set sense {}
     for {set i 0} {$i < $replicas} {incr i} {
         lappend sense [expr {int(($i + 0.5) * $drains / $replicas)}]
@@ -423,133 +502,149 @@ proc shunt_band {x y} {
     for {set p 0} {$p < $drains} {incr p} {
         lappend m2 [expr {$p in $sense ? {SENSE G} : {RET G}}]
     }
-    set diodes [abba [expr {$diode_fingers / 2}] {SENSE SENSE} {IREF REF}]
-    band $x $y [list \
-        [fet m2 pfet $m2_finger_w 0.5 [pairs VOUT $m2] VOUT] \
-        [fet diodes nfet $diode_finger_w 2 [pairs GND $diodes] GND] \
-        [list rref res 0.35 $rref_length $rref_stripes {IREF REF} GND] \
-    ] -wide {VOUT 1.0 RET 1.0}
+    band $x $y [list [fet m2 pfet $w $l [pairs VOUT $m2] VOUT]] -wide {VOUT 1.0 RET 1.0}
+}
+
+# Sense and reference diodes interleaved by pairs, and REF's filter
+proc sense_devices {} {
+    lassign [shared shunt XMS XMR] w l
+    set diodes [abba [expr {[lindex [finger shunt XMS] 2] / 2}] {SENSE SENSE} {IREF REF}]
+    lassign $::size(shunt,XRREF) rw rl stripes
+    list [fet diodes nfet $w $l [pairs GND $diodes] GND] \
+        [list rref res $rw $rl $stripes {IREF REF} GND]
 }
 
 # Folded-cascode OTA and the clamp on G
-proc ota_bands {x y} {
-    global ota_pair_w ota_pair_fingers ota_fold_fingers
+proc ota_bands {x y more} {
+    set c voltage_ota
 
     # Input pair, tail and REF copies
-    set pair [pairs TAIL [abba [expr {$ota_pair_fingers / 2}] {FOLDREF VREF} {FOLDFB FB}]]
+    lassign [shared $c XMIP XMIN] pw pl
+    set pair [pairs TAIL [abba [expr {[lindex [finger $c XMIP] 2] / 2}] {FOLDREF VREF} {FOLDFB FB}]]
+    lassign [finger $c XMT] tw tl tf
+    set tail [pairs GND [lrepeat [expr {$tf / 2}] {TAIL NBIAS}] 0]
     set y [band $x $y [list \
-        [fet pair nlvt [expr {double($ota_pair_w) / $ota_pair_fingers}] 0.5 $pair GND] \
-        [fet tail nfet 4 2 [pairs GND [lrepeat 5 {TAIL NBIAS}] 0] GND] \
-        [list pbias_sink nfet 4 2 2 {PBIAS GND PBIAS} {REF REF} GND] \
-        [list nbias_units nfet 4 2 2 {NBIAS GND VCASP} {NBIAS NBIAS} GND] \
-        [list clamp_sink nfet 4 2 2 {GND ~CLAMPMID CLAMPREF} {NBIAS NBIAS} GND] \
-        [list vcasn_diode nfet 1 16 1 {VCASN GND} VCASN GND] \
+        [fet pair nlvt $pw $pl $pair GND] \
+        [fet tail nfet $tw $tl $tail GND] \
+        [list pbias_sink nfet {*}[shared $c XMR1] 2 {PBIAS GND PBIAS} {REF REF} GND] \
+        [list nbias_units nfet {*}[shared $c XMNB XMNP] 2 {NBIAS GND VCASP} {NBIAS NBIAS} GND] \
+        [list clamp_sink nfet {*}[shared $c XMRS XMRT] 2 {GND ~CLAMPMID CLAMPREF} {NBIAS NBIAS} GND] \
+        [list vcasn_diode nfet {*}[shared $c XMNV] 1 {VCASN GND} VCASN GND] \
     ]]
 
-    # Output sinks and cascodes, clamp mirror and pull-down
-    set pulldown CLAMPGATE
-    for {set i 0} {$i < 12} {incr i} {lappend pulldown [expr {$i % 2 ? "G" : "GND"}]}
-    lappend pulldown GND
+    # Output sinks and cascodes, clamp mirror and pull-down, and the devices given
+    set pulldown [concat CLAMPGATE [alternate [lindex [finger $c XMPD] 2] GND G]]
+    set fingers [expr {[llength $pulldown] - 1}]
     set y [band $x [expr {$y + 0.5}] [list \
-        [list cascode_fb nfet 6 1 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
-        [list cascode_ref nfet 6 1 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
-        [fet mirror nfet 2 2 [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
-        [list clamp_mirror nlvt 8 2 2 {CLAMPDIODE GND CLAMPGATE} {CLAMPDIODE CLAMPDIODE} GND] \
-        [list pulldown nfet 1 0.5 13 $pulldown [lrepeat 13 CLAMPGATE] GND] \
+        [list cascode_fb nfet {*}[shared $c XMKP XMKM] 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
+        [list cascode_ref nfet {*}[shared $c XMKP XMKM] 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
+        [fet mirror nfet {*}[shared $c XMBP XMBM] [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
+        [list clamp_mirror nlvt {*}[shared $c XMCM1 XMCM2] 2 {CLAMPDIODE GND CLAMPGATE} \
+            {CLAMPDIODE CLAMPDIODE} GND] \
+        [list pulldown nfet {*}[shared $c XMCD XMPD] $fingers $pulldown [lrepeat $fingers CLAMPGATE] GND] \
+        {*}$more \
     ]]
 
-    # Folded sources, an odd finger of each at the ends
+    # Folded sources, one odd finger of each at the ends, a dummy beyond each
+    lassign [shared $c XMSP XMSM] fw fl
     set diff {FOLDFB FOLDFB VOUT}
     set gates {FOLDFB PBIAS}
-    for {set p 0} {$p < $ota_fold_fingers - 1} {incr p} {
+    for {set p 0} {$p < [lindex [finger $c XMSP] 2] - 1} {incr p} {
         lappend diff [expr {$p % 2 ? "FOLDFB" : "FOLDREF"}] VOUT
         lappend gates PBIAS PBIAS
     }
     lappend diff FOLDREF FOLDREF
     lappend gates PBIAS FOLDREF
-    set y [band $x [expr {$y + 0.5}] [list [fet fold plvt 4 4 [list $diff $gates] VOUT]]]
+    set y [band $x [expr {$y + 0.5}] [list [fet fold plvt $fw $fl [list $diff $gates] VOUT]]]
 
     # PBIAS copies, VCASP stack, clamp replica, PMOS cascodes and the clamp's pair
-    set clamp [pairs CLAMPTAIL [abba 2 {CLAMPDIODE GCLAMP} {CLAMPGATE CLAMPREF}]]
+    lassign [finger $c XMCT] tw tl tf
+    lassign [shared $c XMCA XMCB] cw cl
+    set clamp [pairs CLAMPTAIL [abba [expr {[lindex [finger $c XMCA] 2] / 2}] \
+        {CLAMPDIODE GCLAMP} {CLAMPGATE CLAMPREF}]]
     set y [band $x [expr {$y + 0.5}] [list \
-        [fet clamp_tail plvt 4 4 [pairs VOUT [lrepeat 6 {CLAMPTAIL PBIAS}] 0] VOUT] \
-        [list pbias_diode plvt 4 4 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
-        [list pbias_copies plvt 4 4 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
-        [list vcasp_stack plvt 2 6 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
-        [list clamp_replica pfet 8 0.5 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
-        [list cascode_pfb plvt 8 1 2 {FOLDFB G FOLDFB} {VCASP VCASP} VOUT] \
-        [list cascode_pref plvt 8 1 2 {FOLDREF MIRROR FOLDREF} {VCASP VCASP} VOUT] \
-        [fet clamp_pair plvt 8 1 $clamp VOUT] \
+        [fet clamp_tail plvt $tw $tl [pairs VOUT [lrepeat [expr {$tf / 2}] {CLAMPTAIL PBIAS}] 0] VOUT] \
+        [list pbias_diode plvt {*}[shared $c XMPB] 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
+        [list pbias_copies plvt {*}[shared $c XMPN XMPV] 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
+        [list vcasp_stack plvt {*}[shared $c XMPP1 XMPP2] 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
+        [list clamp_replica pfet {*}[shared $c XMRP] 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
+        [list cascode_pfb plvt {*}[shared $c XMCP] 2 {FOLDFB G FOLDFB} {VCASP VCASP} VOUT] \
+        [list cascode_pref plvt {*}[shared $c XMCM] 2 {FOLDREF MIRROR FOLDREF} {VCASP VCASP} VOUT] \
+        [fet clamp_pair plvt $cw $cl $clamp VOUT] \
     ]]
     return $y
 }
 
-# Current-loop transconductor TA1
+# Current-loop transconductor TA1, wired to the channel on its right
 proc gm_bands {x y} {
-    global ta1_pair_w rdeg_length rdeg_stripes
+    set c current_gm
 
-    # NMOS diodes and sinks, common centroid over two rows
+    # NMOS diodes and sinks, one pair of each device per row, common centroid over two rows
+    lassign [shared $c XMDA XMDB XMSN XMMN] w l
     foreach name {diodes_a diodes_b} order {{{drain_a drain_a} {sink_b drain_b}}
                                             {{sink_a drain_a} {drain_b drain_b}}} {
-        set y [band $x $y [list [fet $name nfet 2.5 20 [pairs GND $order] GND]]]
+        set y [band $x $y [list [fet $name nfet $w $l [pairs GND $order] GND]] -side e]
         set y [expr {$y + 0.5}]
     }
 
-    # PMOS mirror, common centroid over two rows
+    # PMOS mirror, the same way
+    lassign [shared $c XMPM XMPO] w l
     foreach name {mirror_a mirror_b} order {{{mirror_low mirror} {source_low mirror}}
                                             {{source_low mirror} {mirror_low mirror}}} {
-        set y [band $x $y [list [fet $name phv 2.5 20 [pairs VIN $order] VIN]]]
+        set y [band $x $y [list [fet $name phv $w $l [pairs VIN $order] VIN]] -side e]
         set y [expr {$y + 1.0}]
     }
 
     # Tails, pbias stack and mirror cascodes
+    set cascodes [lrepeat [expr {[lindex [finger $c XMPMC] 2] / 2}] {mirror pbias}]
+    set outputs [lrepeat [expr {[lindex [finger $c XMPOC] 2] / 2}] {GATE pbias}]
     set y [band $x $y [list \
-        [list tails phv 5 20 2 {tail_a VIN tail_b} {pbias pbias} VIN] \
-        [list pbias_stack phv 5 20 2 {VIN ~bias_top pbias} {pbias pbias} VIN] \
-        [list mirror_cascode phv 5 1 4 {mirror_low mirror mirror_low mirror mirror_low} \
-            [lrepeat 4 pbias] VIN] \
-        [list source_cascode phv 5 1 4 {source_low GATE source_low GATE source_low} \
-            [lrepeat 4 pbias] VIN] \
-    ] -gap 2.5]
+        [list tails phv {*}[shared $c XMTA XMTB] 2 {tail_a VIN tail_b} {pbias pbias} VIN] \
+        [list pbias_stack phv {*}[shared $c XMBP1 XMBP2] 2 {VIN ~bias_top pbias} {pbias pbias} VIN] \
+        [fet mirror_cascode phv {*}[shared $c XMPMC] [pairs mirror_low $cascodes 0] VIN] \
+        [fet source_cascode phv {*}[shared $c XMPOC] [pairs source_low $outputs 0] VIN] \
+    ] -gap 2.5 -side e]
     set y [expr {$y + 1.0}]
 
-    # Input pair in four wells, NMOS cascodes, bias units and the degeneration
-    set w [expr {$ta1_pair_w / 8.0}]
+    # Input pair in four wells of its own, ABBA, then the NMOS cascodes, bias units and the
+    # degeneration
+    lassign [shared $c XMIA XMIB] w l
+    set half [lrepeat [expr {[lindex [finger $c XMIA] 2] / 4}] x]
     set devices {}
-    foreach half {1 2 3 4} side {a b b a} gate {SENSEGM REF REF SENSEGM} {
-        set drains [list [list drain_$side $gate] [list drain_$side $gate]]
-        lappend devices [fet pair$half phv $w 2 [pairs tail_$side $drains] tail_$side]
+    foreach name {pair_a1 pair_b1 pair_b2 pair_a2} side {a b b a} gate {SENSEGM REF REF SENSEGM} {
+        set drains [lmap _ $half {list drain_$side $gate}]
+        lappend devices [fet $name phv $w $l [pairs tail_$side $drains] tail_$side]
     }
+    lassign $::size($c,XRDEG) rw rl stripes
     lappend devices \
-        [list bias_cascode nhv 10 1 1 {pbias bias_low} VOUT GND] \
-        [list sink_a_stack nhv 10 1 2 {sink_a ~stack_a GATE} {VOUT pbias} GND] \
-        [list sink_b_stack nhv 10 1 2 {sink_b ~stack_b mirror} {VOUT pbias} GND] \
-        [list bias_units nfet 4 2 2 {GND ~bias_stack bias_low} {REF REF} GND] \
-        [list rdeg res 0.35 $rdeg_length $rdeg_stripes {tail_a tail_b} GND]
-    set y [band $x $y $devices -gap 2.5]
+        [list bias_cascode nhv {*}[shared $c XMBC] 1 {pbias bias_low} VOUT GND] \
+        [list sink_a_stack nhv {*}[shared $c XMSC XMSU] 2 {sink_a ~stack_a GATE} {VOUT pbias} GND] \
+        [list sink_b_stack nhv {*}[shared $c XMMC XMMU] 2 {sink_b ~stack_b mirror} {VOUT pbias} GND] \
+        [list bias_units nfet {*}[shared $c XMBN1 XMBN2] 2 {GND ~bias_stack bias_low} {REF REF} GND] \
+        [list rdeg res $rw $rl $stripes {tail_a tail_b} GND]
+    set y [band $x $y $devices -gap 2.5 -side e]
     return $y
 }
 
 # Rail current source, its cascode and the cascode's bias
 proc source_bands {x y} {
-    global m1_w m1_fingers m1c_w m1c_fingers
+    set c source
+    lassign [finger $c XMCR] w l nf
     set y [band $x $y [list \
-        [list vcas_diode phv 0.42 2 1 {VCAS VIN} VCAS VIN] \
-        [list vcas_cascode nhv 2 1 1 {VCAS CASLOW} VB GND] \
-        [list vcas_sink nfet 4 2 3 {CASLOW GND CASLOW GND} {REF REF REF} GND] \
+        [list vcas_diode phv {*}[shared $c XMCD] 1 {VCAS VIN} VCAS VIN] \
+        [list vcas_cascode nhv {*}[shared $c XMCN] 1 {VCAS CASLOW} VB GND] \
+        [list vcas_sink nfet $w $l $nf [alternate $nf CASLOW GND] [lrepeat $nf REF] GND] \
     ] -gap 2.5]
 
     # M1 below its cascode, so that GATE stays away from VOUT, both inside one substrate ring
     set ring_y [expr {$y + 0.5}]
-    set diff {}
-    for {set k 0} {$k <= $m1_fingers} {incr k} {lappend diff [expr {$k % 2 ? "MID" : "VIN"}]}
+    lassign [finger $c XM1] w l nf
     set y [band $x [expr {$y + 1.5}] [list \
-        [list m1 phv [expr {double($m1_w) / $m1_fingers}] 1 $m1_fingers $diff [lrepeat $m1_fingers GATE] VIN] \
+        [list m1 phv $w $l $nf [alternate $nf VIN MID] [lrepeat $nf GATE] VIN] \
     ] -wide {VIN 2.0 MID 2.0 GATE 1.0}]
-    set diff {}
-    for {set k 0} {$k <= $m1c_fingers} {incr k} {lappend diff [expr {$k % 2 ? "VOUT" : "MID"}]}
+    lassign [finger $c XM1C] w l nf
     set y [band $x [expr {$y + 1.0}] [list \
-        [list m1c phv [expr {double($m1c_w) / $m1c_fingers}] 0.5 $m1c_fingers $diff [lrepeat $m1c_fingers VCAS] MID] \
+        [list m1c phv $w $l $nf [alternate $nf MID VOUT] [lrepeat $nf VCAS] MID] \
     ] -wide {MID 2.0 VOUT 2.0}]
     guard GND [expr {$x - 0.6}] $ring_y [expr {$::xmax + 1.0}] [expr {$y + 0.3}]
     return [expr {$y + 0.6}]
@@ -561,43 +656,53 @@ load alphashunt_core
 set pitch [expr {$mim_unit + 3.06}]
 set xmax 0
 
-# Transistors: the OTA with the shunt device over it, TA1, and the source, whose channel lies
-# under CDEC's bottom plate. Each group is wired to the channel on its left.
+# Draw the OTA with the shunt device over it, wired to the channel on their left. The sense
+# and reference diodes share a band with the OTA's sinks.
 puts "drawing the OTA and the shunt device"
 set chan left
 set x [channel left 0 {{GND 1.0} {VOUT 1.0} {G 0.6} {RET 1.0} PBIAS NBIAS VCASN VCASP TAIL
     FOLDREF FOLDFB VREF FB MIRROR SINKFB SINKREF CLAMPREF CLAMPTAIL CLAMPDIODE CLAMPGATE
     GCLAMP SENSE IREF REF}]
-set y [ota_bands [expr {$x + 1.0}] 0]
+set y [ota_bands [expr {$x + 1.0}] 0 [sense_devices]]
 set top(left) [shunt_band [expr {$x + 1.0}] [expr {$y + 0.5}]]
+set x_gm [expr {$xmax + 3.0}]
 
+# Draw TA1 and the source with their channels side by side. The source's channel lies under
+# CDEC's bottom plate, so that VIN rises straight into it, and GATE crosses between the two
+# channels in a few um.
+set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
+set gm_nets {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 1.0} pbias bias_low tail_a tail_b drain_a
+    drain_b SENSEGM REF sink_a sink_b mirror mirror_low source_low}
+set x_right [expr {$field_cdec + 0.5}]
+set x [channel gm [expr {2 * $x_right - [channel gm $x_right $gm_nets] - 0.3}] $gm_nets]
 puts "drawing TA1"
 set chan gm
-set x [channel gm [expr {$xmax + 3.0}] {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 0.6} pbias
-    bias_low tail_a tail_b drain_a drain_b SENSEGM REF sink_a sink_b mirror mirror_low
-    source_low}]
-set top(gm) [gm_bands [expr {$x + 1.0}] 0]
-
+set xmax 0
+set top(gm) [gm_bands $x_gm 0]
+if {$xmax > [lindex $track(gm,GND) 0] - 1.0} {
+    error "TA1 reaches [g $xmax] um and runs into its channel"
+}
 puts "drawing the source"
-set chan source
-set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
-set x [channel source [expr {max($xmax + 3.0, $field_cdec + 0.5)}] {{VIN 2.0} {GATE 1.0}
-    {GND 1.0} {MID 2.0} {VOUT 2.0} VCAS CASLOW REF VB}]
+set chan right
+set x [channel right $x_right {{VIN 2.0} {GATE 1.0} {GND 1.0} {MID 2.0} {VOUT 2.0} VCAS CASLOW
+    VB REF}]
 set top(source) [source_bands [expr {$x + 1.0}] 0]
 
-# CCAS beside the source, its plates on VCAS and VIN
+# Draw CCAS beside the source, its plates on VCAS and VIN
 puts "drawing CCAS"
 lassign [mim ccas [expr {$xmax + 3.0}] 16 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
-strap_to source VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
+strap_to right VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
 
-# Lanes over the transistors
-lane GATE 0.5 1.0 {gm source}
-lane VIN 1.9 2.0 {gm source}
-lane REF 4.3 0.4 {left gm source}
-lane GND 5.1 3.0 {left gm source}
-lane VOUT 8.5 3.0 {left gm source}
+# Join the channels with met4 lanes over the transistors. VOUT also rises on its own track to
+# the output capacitor's bus.
+set track(riser,VOUT) [list [g [expr {2 * $pitch - 16.0}]] 2.0]
+lane REF 1.0 0.4 {left gm right}
+lane GND 1.8 3.0 {left gm right}
+lane VOUT 5.2 3.0 {left gm right riser}
+lane VIN 8.6 2.0 {gm right}
+lane GATE 11.0 1.0 {gm right}
 
-# Capacitor field: CG, the output capacitor and CDEC side by side, their feet on one line
+# Draw the capacitor field: CG, the output capacitor and CDEC side by side, feet on one line
 puts "drawing the capacitor field"
 set fy [expr {max($top(left), $top(gm), $top(source), $cy2) + 3.0}]
 set cg [mim_field cg 0 $fy $cg_units $cg_units]
@@ -608,17 +713,15 @@ rect m3 $cx1 [expr {$cy2 - 0.6}] $cx2 [expr {$fy + 0.6}]
 
 # Join the plates to the channels
 bus_to left G $cg $fy
-bus_to gm VOUT $cout $fy
-bus_to source GATE $cdec $fy
+bus_to riser VOUT $cout $fy
+bus_to right GATE $cdec $fy
 sheet_to left GND $fy
-sheet_to gm GND $fy
-sheet_to source VIN $fy
-
+sheet_to right VIN $fy
 tracks
 
-# Ports
-foreach {chan net} {source VIN source VOUT left VREF left FB left IREF source GATE left G
-                    left GCLAMP left SENSE gm SENSEGM left REF source VB left RET gm GND} {
+# Label the ports
+foreach {chan net} {right VIN right VOUT left VREF left FB left IREF right GATE left G
+                    left GCLAMP left SENSE gm SENSEGM left REF right VB left RET left GND} {
     port $chan $net
 }
 
