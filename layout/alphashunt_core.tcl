@@ -1,7 +1,9 @@
 # alphashunt core layout
 
 # Device sizes as in cells/: w over all fingers, l, and the fingers drawn. A resistor gives its
-# width, length and stripes.
+# width, length and stripes. XM1, XM1C, XMIA, XMIB, XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC
+# and XMPOC are drawn with more fingers than the schematic's nf. LVS merges the fingers, but
+# the schematic's nf and junction areas should follow the drawing.
 set sizes {
     source      XM1     1200  1    48
     source      XM1C    1650  0.5  60
@@ -97,11 +99,11 @@ proc shared {cell args} {
 }
 
 # Drawing primitives
-proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
-        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -120,7 +122,7 @@ proc stripe_via {x y h} {
 }
 
 proc pin {net layer x y} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer
 }
 
@@ -133,7 +135,7 @@ proc channel {name x0 nets} {
     foreach item $nets {
         lassign $item net width
         if {$width eq ""} {set width 0.4}
-        set track($name,$net) [list [g [expr {$x + $width / 2}]] $width]
+        set track($name,$net) [list [grid [expr {$x + $width / 2}]] $width]
         set x [expr {$x + $width + 0.3}]
     }
     return $x
@@ -205,7 +207,7 @@ proc place {name cell x y params layers} {
     select clear
     popstack
     select cell $name
-    move to [g $x]um [g $y]um
+    move to [grid $x]um [grid $y]um
     select clear
     set dx [expr {$x - [lindex $whole 0] * 0.005}]
     set dy [expr {$y - [lindex $whole 1] * 0.005}]
@@ -240,7 +242,7 @@ proc band {x y devices args} {
     set side [dict get $opts -side]
     set wide [dict get $opts -wide]
 
-    # Gate nets, which set how far the devices sit above the band's foot
+    # Collect the gate nets, whose bars set how high the devices sit
     set below {}
     foreach device $devices {
         lassign $device name kind w l nf diff gates body
@@ -266,15 +268,15 @@ proc band {x y devices args} {
         if {$kind eq "res"} {
             set body $gates
             set cell [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
-            set params [list l [g [expr {$l / $nf}]] nx $nf viagl 100 viagr 100]
+            set params [list l [grid [expr {$l / $nf}]] nx $nf viagl 100 viagr 100]
             set layers {xpc psc}
         } else {
             if {[llength $diff] != $nf + 1 || [llength $gates] != $nf} {
                 error "$name: $nf fingers need [expr {$nf + 1}] stripes and $nf gates"
             }
-            lassign $kit($kind) cell dc tc
+            lassign $kit($kind) cell diffusion_contact tap_contact
             set params [list w $w l $l nf $nf topc 0 botc 1 viagl 100 viagr 100]
-            set layers [list $dc pc $tc]
+            set layers [list $diffusion_contact pc $tap_contact]
         }
         set found [place $name $cell $xd [expr {$y + $drop}] $params $layers]
         lassign [lindex $found 0] ix1 iy1 ix2 iy2
@@ -316,7 +318,7 @@ proc band {x y devices args} {
     }
     set ::xmax [expr {max($::xmax, $xd - [dict get $opts -gap])}]
 
-    # Source and drain bars above the band
+    # Draw the source and drain bars above the band
     set yb [expr {$top + 0.3}]
     set above {}
     foreach {net xk yk} $ups {
@@ -336,7 +338,7 @@ proc band {x y devices args} {
     }
     set ytop [expr {$yb + 0.15}]
 
-    # Gate bars below it
+    # Draw the gate bars below it
     set yb [expr {$y + $drop - 0.3}]
     foreach net $below {
         set h [barh $wide $net]
@@ -352,7 +354,7 @@ proc band {x y devices args} {
         set yb [expr {$yb - $h - 0.15}]
     }
 
-    # Body taps, one bar a net across the rings
+    # Tap the rings on the channel's side, one bar a net
     set bodies {}
     foreach {net rx ry1 ry2} $taps {
         if {$net ni $bodies} {lappend bodies $net}
@@ -383,7 +385,7 @@ proc barh {wide net} {
 # A substrate ring on the box's edges, tapped to the channel's track at its lower left corner
 proc guard {net x1 y1 x2 y2} {
     global chan
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     sky130::subconn_guard_draw
     set xt [expr {$x1 + 0.6}]
     rect mcon [expr {$xt - 0.085}] [expr {$y1 - 0.085}] [expr {$xt + 0.085}] [expr {$y1 + 0.085}]
@@ -509,47 +511,47 @@ proc shunt_band {x y} {
 proc sense_devices {} {
     lassign [shared shunt XMS XMR] w l
     set diodes [abba [expr {[lindex [finger shunt XMS] 2] / 2}] {SENSE SENSE} {IREF REF}]
-    lassign $::size(shunt,XRREF) rw rl stripes
+    lassign $::size(shunt,XRREF) width length stripes
     list [fet diodes nfet $w $l [pairs GND $diodes] GND] \
-        [list rref res $rw $rl $stripes {IREF REF} GND]
+        [list rref res $width $length $stripes {IREF REF} GND]
 }
 
 # Folded-cascode OTA and the clamp on G
 proc ota_bands {x y more} {
-    set c voltage_ota
+    set cell voltage_ota
 
-    # Input pair, tail and REF copies
-    lassign [shared $c XMIP XMIN] pw pl
-    set pair [pairs TAIL [abba [expr {[lindex [finger $c XMIP] 2] / 2}] {FOLDREF VREF} {FOLDFB FB}]]
-    lassign [finger $c XMT] tw tl tf
+    # Draw the input pair, tail and REF copies
+    lassign [shared $cell XMIP XMIN] pw pl
+    set pair [pairs TAIL [abba [expr {[lindex [finger $cell XMIP] 2] / 2}] {FOLDREF VREF} {FOLDFB FB}]]
+    lassign [finger $cell XMT] tw tl tf
     set tail [pairs GND [lrepeat [expr {$tf / 2}] {TAIL NBIAS}] 0]
     set y [band $x $y [list \
         [fet pair nlvt $pw $pl $pair GND] \
         [fet tail nfet $tw $tl $tail GND] \
-        [list pbias_sink nfet {*}[shared $c XMR1] 2 {PBIAS GND PBIAS} {REF REF} GND] \
-        [list nbias_units nfet {*}[shared $c XMNB XMNP] 2 {NBIAS GND VCASP} {NBIAS NBIAS} GND] \
-        [list clamp_sink nfet {*}[shared $c XMRS XMRT] 2 {GND ~CLAMPMID CLAMPREF} {NBIAS NBIAS} GND] \
-        [list vcasn_diode nfet {*}[shared $c XMNV] 1 {VCASN GND} VCASN GND] \
+        [list pbias_sink nfet {*}[shared $cell XMR1] 2 {PBIAS GND PBIAS} {REF REF} GND] \
+        [list nbias_units nfet {*}[shared $cell XMNB XMNP] 2 {NBIAS GND VCASP} {NBIAS NBIAS} GND] \
+        [list clamp_sink nfet {*}[shared $cell XMRS XMRT] 2 {GND ~CLAMPMID CLAMPREF} {NBIAS NBIAS} GND] \
+        [list vcasn_diode nfet {*}[shared $cell XMNV] 1 {VCASN GND} VCASN GND] \
     ]]
 
-    # Output sinks and cascodes, clamp mirror and pull-down, and the devices given
-    set pulldown [concat CLAMPGATE [alternate [lindex [finger $c XMPD] 2] GND G]]
+    # Draw the output sinks and cascodes, clamp mirror and pull-down, and the devices given
+    set pulldown [concat CLAMPGATE [alternate [lindex [finger $cell XMPD] 2] GND G]]
     set fingers [expr {[llength $pulldown] - 1}]
     set y [band $x [expr {$y + 0.5}] [list \
-        [list cascode_fb nfet {*}[shared $c XMKP XMKM] 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
-        [list cascode_ref nfet {*}[shared $c XMKP XMKM] 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
-        [fet mirror nfet {*}[shared $c XMBP XMBM] [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
-        [list clamp_mirror nlvt {*}[shared $c XMCM1 XMCM2] 2 {CLAMPDIODE GND CLAMPGATE} \
+        [list cascode_fb nfet {*}[shared $cell XMKP XMKM] 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
+        [list cascode_ref nfet {*}[shared $cell XMKP XMKM] 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
+        [fet mirror nfet {*}[shared $cell XMBP XMBM] [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
+        [list clamp_mirror nlvt {*}[shared $cell XMCM1 XMCM2] 2 {CLAMPDIODE GND CLAMPGATE} \
             {CLAMPDIODE CLAMPDIODE} GND] \
-        [list pulldown nfet {*}[shared $c XMCD XMPD] $fingers $pulldown [lrepeat $fingers CLAMPGATE] GND] \
+        [list pulldown nfet {*}[shared $cell XMCD XMPD] $fingers $pulldown [lrepeat $fingers CLAMPGATE] GND] \
         {*}$more \
     ]]
 
-    # Folded sources, one odd finger of each at the ends, a dummy beyond each
-    lassign [shared $c XMSP XMSM] fw fl
+    # Draw the folded sources, one odd finger of each at the ends and a dummy beyond it
+    lassign [shared $cell XMSP XMSM] fw fl
     set diff {FOLDFB FOLDFB VOUT}
     set gates {FOLDFB PBIAS}
-    for {set p 0} {$p < [lindex [finger $c XMSP] 2] - 1} {incr p} {
+    for {set p 0} {$p < [lindex [finger $cell XMSP] 2] - 1} {incr p} {
         lappend diff [expr {$p % 2 ? "FOLDFB" : "FOLDREF"}] VOUT
         lappend gates PBIAS PBIAS
     }
@@ -557,19 +559,19 @@ proc ota_bands {x y more} {
     lappend gates PBIAS FOLDREF
     set y [band $x [expr {$y + 0.5}] [list [fet fold plvt $fw $fl [list $diff $gates] VOUT]]]
 
-    # PBIAS copies, VCASP stack, clamp replica, PMOS cascodes and the clamp's pair
-    lassign [finger $c XMCT] tw tl tf
-    lassign [shared $c XMCA XMCB] cw cl
-    set clamp [pairs CLAMPTAIL [abba [expr {[lindex [finger $c XMCA] 2] / 2}] \
+    # Draw the PBIAS copies, VCASP stack, clamp replica, PMOS cascodes and clamp pair
+    lassign [finger $cell XMCT] tw tl tf
+    lassign [shared $cell XMCA XMCB] cw cl
+    set clamp [pairs CLAMPTAIL [abba [expr {[lindex [finger $cell XMCA] 2] / 2}] \
         {CLAMPDIODE GCLAMP} {CLAMPGATE CLAMPREF}]]
     set y [band $x [expr {$y + 0.5}] [list \
         [fet clamp_tail plvt $tw $tl [pairs VOUT [lrepeat [expr {$tf / 2}] {CLAMPTAIL PBIAS}] 0] VOUT] \
-        [list pbias_diode plvt {*}[shared $c XMPB] 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
-        [list pbias_copies plvt {*}[shared $c XMPN XMPV] 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
-        [list vcasp_stack plvt {*}[shared $c XMPP1 XMPP2] 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
-        [list clamp_replica pfet {*}[shared $c XMRP] 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
-        [list cascode_pfb plvt {*}[shared $c XMCP] 2 {FOLDFB G FOLDFB} {VCASP VCASP} VOUT] \
-        [list cascode_pref plvt {*}[shared $c XMCM] 2 {FOLDREF MIRROR FOLDREF} {VCASP VCASP} VOUT] \
+        [list pbias_diode plvt {*}[shared $cell XMPB] 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
+        [list pbias_copies plvt {*}[shared $cell XMPN XMPV] 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
+        [list vcasp_stack plvt {*}[shared $cell XMPP1 XMPP2] 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
+        [list clamp_replica pfet {*}[shared $cell XMRP] 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
+        [list cascode_pfb plvt {*}[shared $cell XMCP] 2 {FOLDFB G FOLDFB} {VCASP VCASP} VOUT] \
+        [list cascode_pref plvt {*}[shared $cell XMCM] 2 {FOLDREF MIRROR FOLDREF} {VCASP VCASP} VOUT] \
         [fet clamp_pair plvt $cw $cl $clamp VOUT] \
     ]]
     return $y
@@ -577,72 +579,72 @@ proc ota_bands {x y more} {
 
 # Current-loop transconductor TA1, wired to the channel on its right
 proc gm_bands {x y} {
-    set c current_gm
+    set cell current_gm
 
-    # NMOS diodes and sinks, one pair of each device per row, common centroid over two rows
-    lassign [shared $c XMDA XMDB XMSN XMMN] w l
+    # Draw the NMOS diodes and sinks, a pair of each per row, common centroid over two rows
+    lassign [shared $cell XMDA XMDB XMSN XMMN] w l
     foreach name {diodes_a diodes_b} order {{{drain_a drain_a} {sink_b drain_b}}
                                             {{sink_a drain_a} {drain_b drain_b}}} {
         set y [band $x $y [list [fet $name nfet $w $l [pairs GND $order] GND]] -side e]
         set y [expr {$y + 0.5}]
     }
 
-    # PMOS mirror, the same way
-    lassign [shared $c XMPM XMPO] w l
+    # Draw the PMOS mirror the same way
+    lassign [shared $cell XMPM XMPO] w l
     foreach name {mirror_a mirror_b} order {{{mirror_low mirror} {source_low mirror}}
                                             {{source_low mirror} {mirror_low mirror}}} {
         set y [band $x $y [list [fet $name phv $w $l [pairs VIN $order] VIN]] -side e]
         set y [expr {$y + 1.0}]
     }
 
-    # Tails, pbias stack and mirror cascodes
-    set cascodes [lrepeat [expr {[lindex [finger $c XMPMC] 2] / 2}] {mirror pbias}]
-    set outputs [lrepeat [expr {[lindex [finger $c XMPOC] 2] / 2}] {GATE pbias}]
+    # Draw the tails, pbias stack and mirror cascodes
+    set cascodes [lrepeat [expr {[lindex [finger $cell XMPMC] 2] / 2}] {mirror pbias}]
+    set outputs [lrepeat [expr {[lindex [finger $cell XMPOC] 2] / 2}] {GATE pbias}]
     set y [band $x $y [list \
-        [list tails phv {*}[shared $c XMTA XMTB] 2 {tail_a VIN tail_b} {pbias pbias} VIN] \
-        [list pbias_stack phv {*}[shared $c XMBP1 XMBP2] 2 {VIN ~bias_top pbias} {pbias pbias} VIN] \
-        [fet mirror_cascode phv {*}[shared $c XMPMC] [pairs mirror_low $cascodes 0] VIN] \
-        [fet source_cascode phv {*}[shared $c XMPOC] [pairs source_low $outputs 0] VIN] \
+        [list tails phv {*}[shared $cell XMTA XMTB] 2 {tail_a VIN tail_b} {pbias pbias} VIN] \
+        [list pbias_stack phv {*}[shared $cell XMBP1 XMBP2] 2 {VIN ~bias_top pbias} {pbias pbias} VIN] \
+        [fet mirror_cascode phv {*}[shared $cell XMPMC] [pairs mirror_low $cascodes 0] VIN] \
+        [fet source_cascode phv {*}[shared $cell XMPOC] [pairs source_low $outputs 0] VIN] \
     ] -gap 2.5 -side e]
     set y [expr {$y + 1.0}]
 
-    # Input pair in four wells of its own, ABBA, then the NMOS cascodes, bias units and the
-    # degeneration
-    lassign [shared $c XMIA XMIB] w l
-    set half [lrepeat [expr {[lindex [finger $c XMIA] 2] / 4}] x]
+    # Draw the input pair ABBA in four wells of its own, then the NMOS cascodes, bias units
+    # and the degeneration
+    lassign [shared $cell XMIA XMIB] w l
+    set half [lrepeat [expr {[lindex [finger $cell XMIA] 2] / 4}] x]
     set devices {}
     foreach name {pair_a1 pair_b1 pair_b2 pair_a2} side {a b b a} gate {SENSEGM REF REF SENSEGM} {
         set drains [lmap _ $half {list drain_$side $gate}]
         lappend devices [fet $name phv $w $l [pairs tail_$side $drains] tail_$side]
     }
-    lassign $::size($c,XRDEG) rw rl stripes
+    lassign $::size($cell,XRDEG) width length stripes
     lappend devices \
-        [list bias_cascode nhv {*}[shared $c XMBC] 1 {pbias bias_low} VOUT GND] \
-        [list sink_a_stack nhv {*}[shared $c XMSC XMSU] 2 {sink_a ~stack_a GATE} {VOUT pbias} GND] \
-        [list sink_b_stack nhv {*}[shared $c XMMC XMMU] 2 {sink_b ~stack_b mirror} {VOUT pbias} GND] \
-        [list bias_units nfet {*}[shared $c XMBN1 XMBN2] 2 {GND ~bias_stack bias_low} {REF REF} GND] \
-        [list rdeg res $rw $rl $stripes {tail_a tail_b} GND]
+        [list bias_cascode nhv {*}[shared $cell XMBC] 1 {pbias bias_low} VOUT GND] \
+        [list sink_a_stack nhv {*}[shared $cell XMSC XMSU] 2 {sink_a ~stack_a GATE} {VOUT pbias} GND] \
+        [list sink_b_stack nhv {*}[shared $cell XMMC XMMU] 2 {sink_b ~stack_b mirror} {VOUT pbias} GND] \
+        [list bias_units nfet {*}[shared $cell XMBN1 XMBN2] 2 {GND ~bias_stack bias_low} {REF REF} GND] \
+        [list rdeg res $width $length $stripes {tail_a tail_b} GND]
     set y [band $x $y $devices -gap 2.5 -side e]
     return $y
 }
 
 # Rail current source, its cascode and the cascode's bias
 proc source_bands {x y} {
-    set c source
-    lassign [finger $c XMCR] w l nf
+    set cell source
+    lassign [finger $cell XMCR] w l nf
     set y [band $x $y [list \
-        [list vcas_diode phv {*}[shared $c XMCD] 1 {VCAS VIN} VCAS VIN] \
-        [list vcas_cascode nhv {*}[shared $c XMCN] 1 {VCAS CASLOW} VB GND] \
+        [list vcas_diode phv {*}[shared $cell XMCD] 1 {VCAS VIN} VCAS VIN] \
+        [list vcas_cascode nhv {*}[shared $cell XMCN] 1 {VCAS CASLOW} VB GND] \
         [list vcas_sink nfet $w $l $nf [alternate $nf CASLOW GND] [lrepeat $nf REF] GND] \
     ] -gap 2.5]
 
-    # M1 below its cascode, so that GATE stays away from VOUT, both inside one substrate ring
+    # Draw M1 below its cascode, so that GATE stays away from VOUT, both in one substrate ring
     set ring_y [expr {$y + 0.5}]
-    lassign [finger $c XM1] w l nf
+    lassign [finger $cell XM1] w l nf
     set y [band $x [expr {$y + 1.5}] [list \
         [list m1 phv $w $l $nf [alternate $nf VIN MID] [lrepeat $nf GATE] VIN] \
     ] -wide {VIN 2.0 MID 2.0 GATE 1.0}]
-    lassign [finger $c XM1C] w l nf
+    lassign [finger $cell XM1C] w l nf
     set y [band $x [expr {$y + 1.0}] [list \
         [list m1c phv $w $l $nf [alternate $nf MID VOUT] [lrepeat $nf VCAS] MID] \
     ] -wide {MID 2.0 VOUT 2.0}]
@@ -680,7 +682,7 @@ set chan gm
 set xmax 0
 set top(gm) [gm_bands $x_gm 0]
 if {$xmax > [lindex $track(gm,GND) 0] - 1.0} {
-    error "TA1 reaches [g $xmax] um and runs into its channel"
+    error "TA1 reaches [grid $xmax] um and runs into its channel"
 }
 puts "drawing the source"
 set chan right
@@ -695,7 +697,7 @@ strap_to right VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
 
 # Join the channels with met4 lanes over the transistors. VOUT also rises on its own track to
 # the output capacitor's bus.
-set track(riser,VOUT) [list [g [expr {2 * $pitch - 16.0}]] 2.0]
+set track(riser,VOUT) [list [grid [expr {2 * $pitch - 16.0}]] 2.0]
 lane REF 1.0 0.4 {left gm right}
 lane GND 1.8 3.0 {left gm right}
 lane VOUT 5.2 3.0 {left gm right riser}

@@ -36,8 +36,8 @@ oriented ISR design, section 3.1.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet),
-in the whole `signoff run signoff/alphashunt.toml` of this revision (signoff
+Every figure below is from the schematic netlists (the regulator's
+configuration does not simulate the drawn core yet), in the whole `signoff run signoff/alphashunt.toml` of this revision (signoff
 1.6c, run by CI over the corners tt, ss_cold and ff_hot). Each is the worst
 value over the corners and conditions of its row.
 
@@ -81,6 +81,59 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
 
 `make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
 `make signoff` runs the whole sign-off, which takes several minutes on 8 cores.
+
+## Core layout
+
+The core (source, current_gm, shunt, voltage_ota and output_cap) is drawn by
+one Magic script, `layout/alphashunt_core.tcl`, which places the kit's device
+generators and wires them with shapes that the script states itself. Every
+device size and capacitor count is set in the table at the top of the script.
+Build the layout, then check it:
+
+    make layout
+    signoff run signoff/alphashunt_core.toml
+
+`make layout` writes `build/layout/alphashunt_core.gds` in about 3 s. The
+sign-off run (DRC in the kit's KLayout deck and in Magic's full rules, LVS,
+extraction with capacitance and the psr bench on the extracted core over five
+corners) takes about a minute on two cores. `make layout-png` draws
+`doc/layout.png` from the built GDS.
+
+![Core layout](doc/layout.png)
+
+The capacitors fill the upper part: CG, the output capacitor and CDEC side by
+side, seven rows of 30 um by 30 um units. Their bottom plates are merged into a
+ground sheet and a VIN sheet. The transistors lie below them: the OTA with the
+sense diodes and M2 at the left, then TA1, then M1 under M1C in a substrate ring
+of their own, and CCAS at the right. Each group is a stack of bands of
+generated devices, each device in its own guard ring. Source and drain stripes
+rise on met1 to met2 bars above a band and gate contacts fall to bars below it.
+The bars end on met3 tracks in a channel beside the group, and met4 lanes join
+the channels.
+
+| Matched devices | Arrangement |
+|---|---|
+| TA1 input pair | ABBA over four wells of its own (body on source), a dummy at each end of every diffusion |
+| TA1 NMOS diodes and sinks, PMOS mirror | Common centroid over two rows, dummies at the row ends |
+| Sense and reference diodes | Interleaved by pairs in one row, ABBA, dummies at the ends |
+| M2 and its 1:25 replica | The replica's two pairs at a quarter and three quarters of M2's row |
+| OTA input pair, clamp pair | ABBA with dummies at the ends |
+| OTA folded sources and mirror | Interleaved by pairs in one row, dummies at the ends |
+
+Results of `signoff run signoff/alphashunt_core.toml`:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic | no violation |
+| LVS | match, 14 ports |
+| Area | 134,160 um2 (428.6 um by 313.0 um) |
+| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 33.3 dB at ff_hot_3v0, 200 pF (limit 30 dB) |
+
+The fingers drawn differ from the schematic's nf for XM1, XM1C, XMIA, XMIB,
+XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC and XMPOC. LVS merges parallel
+fingers and compares total widths, so both views match, but the schematic's
+junction areas follow its own nf. The dummy fingers, whose three terminals share
+one net, are dropped by LVS and kept in the extracted netlist.
 
 ## Tools
 
