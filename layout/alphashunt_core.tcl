@@ -81,10 +81,15 @@ foreach {cell device w l fingers} $sizes {
     set size($cell,$device) [list $w $l $fingers]
 }
 
-# Finger width, length and count of a device
+# Finger width, length and count of a device. A finger wider than 28 um leaves its middle more
+# than 15 um from the ring's tap (latch-up rule LU.3), so such a device needs more fingers.
 proc finger {cell device} {
     lassign $::size($cell,$device) w l fingers
-    list [expr {double($w) / $fingers}] $l $fingers
+    set w [expr {double($w) / $fingers}]
+    if {$w > 28.0} {
+        error "$cell $device: fingers of $w um are too wide, draw more of them"
+    }
+    list $w $l $fingers
 }
 
 # Finger width and length shared by devices drawn on one diffusion
@@ -141,6 +146,15 @@ proc channel {name x0 nets} {
     return $x
 }
 
+proc channel_width {nets} {
+    set width 0
+    foreach item $nets {
+        lassign $item net w
+        set width [expr {$width + ($w eq "" ? 0.4 : $w) + 0.3}]
+    }
+    return $width
+}
+
 proc tap {chan net y1 y2} {
     global track span
     lassign $track($chan,$net) x width
@@ -167,12 +181,13 @@ proc tracks {} {
     }
 }
 
-# Label a port on its track in a channel
-proc port {chan net} {
+# Give a port's track a stub below its lowest via, and return where its label goes
+proc port_stub {chan net} {
     global track span
     lassign $track($chan,$net) x width
-    set ys [lsort -real $span($chan,$net)]
-    pin $net m3 $x [expr {([lindex $ys 0] + [lindex $ys 1]) / 2}]
+    set y [lindex [lsort -real $span($chan,$net)] 0]
+    lappend span($chan,$net) [expr {$y - 1.0}]
+    list $x [expr {$y - 0.6}]
 }
 
 # A met4 lane from y to y + h joining the net's track in each channel given
@@ -652,83 +667,93 @@ proc source_bands {x y} {
     return [expr {$y + 0.6}]
 }
 
-# Draw the core
-drc off
-load alphashunt_core
-set pitch [expr {$mim_unit + 3.06}]
-set xmax 0
+# Draw the core. Magic goes on after an error in a script, so stop here with a failing status.
+file delete build/layout/alphashunt_core.gds
+if {[catch {
+    drc off
+    load alphashunt_core
+    set pitch [expr {$mim_unit + 3.06}]
+    set xmax 0
 
-# Draw the OTA with the shunt device over it, wired to the channel on their left. The sense
-# and reference diodes share a band with the OTA's sinks.
-puts "drawing the OTA and the shunt device"
-set chan left
-set x [channel left 0 {{GND 1.0} {VOUT 1.0} {G 0.6} {RET 1.0} PBIAS NBIAS VCASN VCASP TAIL
-    FOLDREF FOLDFB VREF FB MIRROR SINKFB SINKREF CLAMPREF CLAMPTAIL CLAMPDIODE CLAMPGATE
-    GCLAMP SENSE IREF REF}]
-set y [ota_bands [expr {$x + 1.0}] 0 [sense_devices]]
-set top(left) [shunt_band [expr {$x + 1.0}] [expr {$y + 0.5}]]
-set x_gm [expr {$xmax + 3.0}]
+    # Draw the OTA with the shunt device over it, wired to the channel on their left. The sense
+    # and reference diodes share a band with the OTA's sinks.
+    puts "drawing the OTA and the shunt device"
+    set chan left
+    set x [channel left 0 {{GND 1.0} {VOUT 1.0} {G 0.6} {RET 1.0} PBIAS NBIAS VCASN VCASP TAIL
+        FOLDREF FOLDFB VREF FB MIRROR SINKFB SINKREF CLAMPREF CLAMPTAIL CLAMPDIODE CLAMPGATE
+        GCLAMP SENSE IREF REF}]
+    set y [ota_bands [expr {$x + 1.0}] 0 [sense_devices]]
+    set top(left) [shunt_band [expr {$x + 1.0}] [expr {$y + 0.5}]]
+    set x_gm [expr {$xmax + 3.0}]
 
-# Draw TA1 and the source with their channels side by side. The source's channel lies under
-# CDEC's bottom plate, so that VIN rises straight into it, and GATE crosses between the two
-# channels in a few um.
-set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
-set gm_nets {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 1.0} pbias bias_low tail_a tail_b drain_a
-    drain_b SENSEGM REF sink_a sink_b mirror mirror_low source_low}
-set x_right [expr {$field_cdec + 0.5}]
-set x [channel gm [expr {2 * $x_right - [channel gm $x_right $gm_nets] - 0.3}] $gm_nets]
-puts "drawing TA1"
-set chan gm
-set xmax 0
-set top(gm) [gm_bands $x_gm 0]
-if {$xmax > [lindex $track(gm,GND) 0] - 1.0} {
-    error "TA1 reaches [grid $xmax] um and runs into its channel"
+    # Draw TA1 and the source with their channels side by side. The source's channel lies under
+    # CDEC's bottom plate, so that VIN rises straight into it, and GATE crosses between the two
+    # channels in a few um.
+    set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
+    set gm_nets {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 1.0} pbias bias_low tail_a tail_b drain_a
+        drain_b SENSEGM REF sink_a sink_b mirror mirror_low source_low}
+    set x_right [expr {$field_cdec + 0.5}]
+    set x [channel gm [expr {$x_right - [channel_width $gm_nets] - 0.3}] $gm_nets]
+    puts "drawing TA1"
+    set chan gm
+    set xmax 0
+    set top(gm) [gm_bands $x_gm 0]
+    if {$xmax > [lindex $track(gm,GND) 0] - 1.0} {
+        error "TA1 reaches [grid $xmax] um and runs into its channel"
+    }
+    puts "drawing the source"
+    set chan right
+    set x [channel right $x_right {{VIN 2.0} {GATE 1.0} {GND 1.0} {MID 2.0} {VOUT 2.0} VCAS CASLOW
+        VB REF}]
+    set top(source) [source_bands [expr {$x + 1.0}] 0]
+
+    # Draw CCAS beside the source, its plates on VCAS and VIN
+    puts "drawing CCAS"
+    lassign [mim ccas [expr {$xmax + 3.0}] 16 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
+    strap_to right VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
+
+    # Join the channels with met4 lanes over the transistors. VOUT also rises on its own track to
+    # the output capacitor's bus.
+    set track(riser,VOUT) [list [grid [expr {2 * $pitch - 16.0}]] 2.0]
+    lane REF 1.0 0.4 {left gm right}
+    lane GND 1.8 3.0 {left gm right}
+    lane VOUT 5.2 3.0 {left gm right riser}
+    lane VIN 8.6 2.0 {gm right}
+    lane GATE 11.0 1.0 {gm right}
+
+    # Draw the capacitor field: CG, the output capacitor and CDEC side by side, feet on one line
+    puts "drawing the capacitor field"
+    set fy [expr {max($top(left), $top(gm), $top(source), $cy2) + 3.0}]
+    set cg [mim_field cg 0 $fy $cg_units $cg_units]
+    set cout [mim_field cout $pitch $fy $cout_units $cap_rows]
+    set cdec [mim_field cdec $field_cdec $fy $cdec_units $cap_rows]
+    rect m3 [lindex $cg 2] [expr {$fy + 0.6}] [lindex $cout 0] [expr {[lindex $cg 3] - 0.6}]
+    rect m3 $cx1 [expr {$cy2 - 0.6}] $cx2 [expr {$fy + 0.6}]
+
+    # Join the plates to the channels
+    bus_to left G $cg $fy
+    bus_to riser VOUT $cout $fy
+    bus_to right GATE $cdec $fy
+    sheet_to left GND $fy
+    sheet_to right VIN $fy
+
+    # Draw the tracks and label the ports on stubs of them
+    set labels {}
+    foreach {chan net} {right VIN right VOUT left VREF left FB left IREF right GATE left G
+                        left GCLAMP left SENSE gm SENSEGM left REF right VB left RET left GND} {
+        lappend labels $net [port_stub $chan $net]
+    }
+    tracks
+    foreach {net place} $labels {
+        pin $net m3 {*}$place
+    }
+
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/alphashunt_core.gds
+    puts "wrote build/layout/alphashunt_core.gds"
+} message]} {
+    puts stderr "alphashunt_core: $message"
+    exit 1
 }
-puts "drawing the source"
-set chan right
-set x [channel right $x_right {{VIN 2.0} {GATE 1.0} {GND 1.0} {MID 2.0} {VOUT 2.0} VCAS CASLOW
-    VB REF}]
-set top(source) [source_bands [expr {$x + 1.0}] 0]
-
-# Draw CCAS beside the source, its plates on VCAS and VIN
-puts "drawing CCAS"
-lassign [mim ccas [expr {$xmax + 3.0}] 16 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
-strap_to right VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
-
-# Join the channels with met4 lanes over the transistors. VOUT also rises on its own track to
-# the output capacitor's bus.
-set track(riser,VOUT) [list [grid [expr {2 * $pitch - 16.0}]] 2.0]
-lane REF 1.0 0.4 {left gm right}
-lane GND 1.8 3.0 {left gm right}
-lane VOUT 5.2 3.0 {left gm right riser}
-lane VIN 8.6 2.0 {gm right}
-lane GATE 11.0 1.0 {gm right}
-
-# Draw the capacitor field: CG, the output capacitor and CDEC side by side, feet on one line
-puts "drawing the capacitor field"
-set fy [expr {max($top(left), $top(gm), $top(source), $cy2) + 3.0}]
-set cg [mim_field cg 0 $fy $cg_units $cg_units]
-set cout [mim_field cout $pitch $fy $cout_units $cap_rows]
-set cdec [mim_field cdec $field_cdec $fy $cdec_units $cap_rows]
-rect m3 [lindex $cg 2] [expr {$fy + 0.6}] [lindex $cout 0] [expr {[lindex $cg 3] - 0.6}]
-rect m3 $cx1 [expr {$cy2 - 0.6}] $cx2 [expr {$fy + 0.6}]
-
-# Join the plates to the channels
-bus_to left G $cg $fy
-bus_to riser VOUT $cout $fy
-bus_to right GATE $cdec $fy
-sheet_to left GND $fy
-sheet_to right VIN $fy
-tracks
-
-# Label the ports
-foreach {chan net} {right VIN right VOUT left VREF left FB left IREF right GATE left G
-                    left GCLAMP left SENSE gm SENSEGM left REF right VB left RET left GND} {
-    port $chan $net
-}
-
-select top cell
-file mkdir build/layout
-gds write build/layout/alphashunt_core.gds
-puts "wrote build/layout/alphashunt_core.gds"
 quit -noprompt

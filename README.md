@@ -126,7 +126,7 @@ Results of `signoff run signoff/alphashunt_core.toml`:
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS | match, 14 ports |
-| Area | 134,160 um2 (428.6 um by 313.0 um) |
+| Area | 134,390 um2 (428.6 um by 313.6 um) |
 | Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 33.3 dB at ff_hot_3v0, 200 pF (limit 30 dB) |
 
 The fingers drawn differ from the schematic's nf for XM1, XM1C, XMIA, XMIB,
