@@ -1,12 +1,13 @@
 # alphashunt core layout
 
 # Device sizes as in cells/: w over all fingers, l, and the fingers drawn. A resistor gives its
-# width, length and stripes. XM1, XM1C, XMIA, XMIB, XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC
-# and XMPOC are drawn with more fingers than the schematic's nf. LVS merges the fingers, but
-# the schematic's nf and junction areas should follow the drawing.
+# width, length and stripes. XM1, XM1C, XMIA, XMIB, XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC,
+# XMPOC, XMIP, XMIN, XMCP, XMCM, XMCA, XMCB, XMCM1 and XMCM2 are drawn with more fingers than
+# the schematic's nf. LVS merges the fingers, but the schematic's nf and junction areas should
+# follow the drawing.
 set sizes {
-    source      XM1     1200  1    48
-    source      XM1C    1650  0.5  60
+    source      XM1     1200  1    60
+    source      XM1C    1650  0.5  75
     source      XMCD    0.42  2    1
     source      XMCN    2     1    1
     source      XMCR    12    2    3
@@ -36,7 +37,7 @@ set sizes {
     shunt       XM2R    32    0.5  4
     shunt       XMS     40    2    10
     shunt       XMR     40    2    10
-    shunt       XRREF   0.35  50   5
+    shunt       XRREF   0.35  50   10
     voltage_ota XMR1    8     2    2
     voltage_ota XMPB    8     4    2
     voltage_ota XMPN    4     4    1
@@ -47,12 +48,12 @@ set sizes {
     voltage_ota XMPP1   2     6    1
     voltage_ota XMPP2   2     6    1
     voltage_ota XMT     40    2    10
-    voltage_ota XMIP    40    0.5  4
-    voltage_ota XMIN    40    0.5  4
+    voltage_ota XMIP    40    0.5  8
+    voltage_ota XMIN    40    0.5  8
     voltage_ota XMSP    44    4    11
     voltage_ota XMSM    44    4    11
-    voltage_ota XMCP    16    1    2
-    voltage_ota XMCM    16    1    2
+    voltage_ota XMCP    16    1    4
+    voltage_ota XMCM    16    1    4
     voltage_ota XMKP    12    1    2
     voltage_ota XMKM    12    1    2
     voltage_ota XMBP    4     2    2
@@ -61,10 +62,10 @@ set sizes {
     voltage_ota XMRT    4     2    1
     voltage_ota XMRP    8     0.5  1
     voltage_ota XMCT    48    4    12
-    voltage_ota XMCA    32    1    4
-    voltage_ota XMCB    32    1    4
-    voltage_ota XMCM1   8     2    1
-    voltage_ota XMCM2   8     2    1
+    voltage_ota XMCA    32    1    8
+    voltage_ota XMCB    32    1    8
+    voltage_ota XMCM1   8     2    2
+    voltage_ota XMCM2   8     2    2
     voltage_ota XMCD    1     0.5  1
     voltage_ota XMPD    12    0.5  12
 }
@@ -531,6 +532,14 @@ proc sense_devices {} {
         [list rref res $width $length $stripes {IREF REF} GND]
 }
 
+# The clamp mirror as two fingers of each, ABBA around two ground stripes
+proc clamp_mirror {cell} {
+    if {[lindex [finger $cell XMCM1] 2] != 2 || [lindex [finger $cell XMCM2] 2] != 2} {
+        error "$cell: the clamp mirror is drawn as two fingers of XMCM1 and XMCM2 each"
+    }
+    list {CLAMPDIODE GND CLAMPGATE GND CLAMPDIODE} [lrepeat 4 CLAMPDIODE]
+}
+
 # Folded-cascode OTA and the clamp on G
 proc ota_bands {x y more} {
     set cell voltage_ota
@@ -556,13 +565,13 @@ proc ota_bands {x y more} {
         [list cascode_fb nfet {*}[shared $cell XMKP XMKM] 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
         [list cascode_ref nfet {*}[shared $cell XMKP XMKM] 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
         [fet mirror nfet {*}[shared $cell XMBP XMBM] [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
-        [list clamp_mirror nlvt {*}[shared $cell XMCM1 XMCM2] 2 {CLAMPDIODE GND CLAMPGATE} \
-            {CLAMPDIODE CLAMPDIODE} GND] \
+        [fet clamp_mirror nlvt {*}[shared $cell XMCM1 XMCM2] [clamp_mirror $cell] GND] \
         [list pulldown nfet {*}[shared $cell XMCD XMPD] $fingers $pulldown [lrepeat $fingers CLAMPGATE] GND] \
         {*}$more \
     ]]
 
-    # Draw the folded sources, one odd finger of each at the ends and a dummy beyond it
+    # Draw the folded sources, one odd finger of each at the ends and a dummy beyond it, and
+    # their cascodes
     lassign [shared $cell XMSP XMSM] fw fl
     set diff {FOLDFB FOLDFB VOUT}
     set gates {FOLDFB PBIAS}
@@ -572,9 +581,15 @@ proc ota_bands {x y more} {
     }
     lappend diff FOLDREF FOLDREF
     lappend gates PBIAS FOLDREF
-    set y [band $x [expr {$y + 0.5}] [list [fet fold plvt $fw $fl [list $diff $gates] VOUT]]]
+    set y [band $x [expr {$y + 0.5}] [list \
+        [fet fold plvt $fw $fl [list $diff $gates] VOUT] \
+        [fet cascode_pfb plvt {*}[shared $cell XMCP] [pairs FOLDFB \
+            [lrepeat [expr {[lindex [finger $cell XMCP] 2] / 2}] {G VCASP}] 0] VOUT] \
+        [fet cascode_pref plvt {*}[shared $cell XMCM] [pairs FOLDREF \
+            [lrepeat [expr {[lindex [finger $cell XMCM] 2] / 2}] {MIRROR VCASP}] 0] VOUT] \
+    ]]
 
-    # Draw the PBIAS copies, VCASP stack, clamp replica, PMOS cascodes and clamp pair
+    # Draw the PBIAS copies, VCASP stack, clamp replica and clamp pair
     lassign [finger $cell XMCT] tw tl tf
     lassign [shared $cell XMCA XMCB] cw cl
     set clamp [pairs CLAMPTAIL [abba [expr {[lindex [finger $cell XMCA] 2] / 2}] \
@@ -585,8 +600,6 @@ proc ota_bands {x y more} {
         [list pbias_copies plvt {*}[shared $cell XMPN XMPV] 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
         [list vcasp_stack plvt {*}[shared $cell XMPP1 XMPP2] 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
         [list clamp_replica pfet {*}[shared $cell XMRP] 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
-        [list cascode_pfb plvt {*}[shared $cell XMCP] 2 {FOLDFB G FOLDFB} {VCASP VCASP} VOUT] \
-        [list cascode_pref plvt {*}[shared $cell XMCM] 2 {FOLDREF MIRROR FOLDREF} {VCASP VCASP} VOUT] \
         [fet clamp_pair plvt $cw $cl $clamp VOUT] \
     ]]
     return $y
@@ -709,7 +722,7 @@ if {[catch {
 
     # Draw CCAS beside the source, its plates on VCAS and VIN
     puts "drawing CCAS"
-    lassign [mim ccas [expr {$xmax + 3.0}] 16 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
+    lassign [mim ccas [expr {$xmax + 3.0}] 13.5 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
     strap_to right VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
 
     # Join the channels with met4 lanes over the transistors. VOUT also rises on its own track to

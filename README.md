@@ -118,6 +118,7 @@ the channels.
 | Sense and reference diodes | Interleaved by pairs in one row, ABBA, dummies at the ends |
 | M2 and its 1:25 replica | The replica's two pairs at a quarter and three quarters of M2's row |
 | OTA input pair, clamp pair | ABBA with dummies at the ends |
+| Clamp mirror | ABBA around two ground stripes |
 | OTA folded sources and mirror | Interleaved by pairs in one row, dummies at the ends |
 
 Results of `signoff run signoff/alphashunt_core.toml`:
@@ -126,11 +127,12 @@ Results of `signoff run signoff/alphashunt_core.toml`:
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS | match, 14 ports |
-| Area | 134,390 um2 (428.6 um by 313.6 um) |
-| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 33.3 dB at ff_hot_3v0, 200 pF (limit 30 dB) |
+| Area | 129,720 um2 (428.6 um by 302.7 um) |
+| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 33.2 dB at ff_hot_3v0, 200 pF (limit 30 dB) |
 
 The fingers drawn differ from the schematic's nf for XM1, XM1C, XMIA, XMIB,
-XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC and XMPOC. LVS merges parallel
+XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC, XMPOC, XMIP, XMIN, XMCP, XMCM, XMCA,
+XMCB, XMCM1 and XMCM2. LVS merges parallel
 fingers and compares total widths, so both views match, but the schematic's
 junction areas follow its own nf. The dummy fingers, whose three terminals share
 one net, are dropped by LVS and kept in the extracted netlist.
