@@ -127,6 +127,7 @@ proc stripe_via {x y h} {
     via 1 $x $y 0.26 [expr {max($h - 0.04, 0.26)}]
 }
 
+# A label at a point on the given metal
 proc pin {net layer x y} {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer
@@ -147,6 +148,7 @@ proc channel {name x0 nets} {
     return $x
 }
 
+# The width that a channel of these nets takes
 proc channel_width {nets} {
     set width 0
     foreach item $nets {
@@ -156,6 +158,7 @@ proc channel_width {nets} {
     return $width
 }
 
+# A via2 from a bar onto its net's track
 proc tap {chan net y1 y2} {
     global track span
     lassign $track($chan,$net) x width
@@ -163,6 +166,7 @@ proc tap {chan net y1 y2} {
     lappend span($chan,$net) $y1 $y2
 }
 
+# A met2 bar over xa..xb that runs on to its net's track
 proc bar {chan net xa xb y1 y2} {
     global track
     lassign $track($chan,$net) x width
@@ -171,6 +175,7 @@ proc bar {chan net xa xb y1 y2} {
     tap $chan $net $y1 $y2
 }
 
+# Draw every track that has taps
 proc tracks {} {
     global track span
     foreach key [array names span] {
@@ -206,8 +211,10 @@ proc lane {net y h chans} {
 }
 
 # Place a generated cell with its lower left corner at (x, y). Returns its box and the boxes of
-# the layers asked for, in um.
+# the layers asked for, in um. Magic's internal unit is 5 nm with this kit's rc file.
 proc place {name cell x y params layers} {
+    set x [grid $x]
+    set y [grid $y]
     box values 0 0 0 0
     magic::gencell sky130::$cell $name {*}$params
     pushstack [instance list celldef $name]
@@ -223,7 +230,7 @@ proc place {name cell x y params layers} {
     select clear
     popstack
     select cell $name
-    move to [grid $x]um [grid $y]um
+    move to ${x}um ${y}um
     select clear
     set dx [expr {$x - [lindex $whole 0] * 0.005}]
     set dy [expr {$y - [lindex $whole 1] * 0.005}]
@@ -300,6 +307,8 @@ proc band {x y devices args} {
         set rx [expr {$side eq "w" ? [lindex $ring 0] + 0.085 : [lindex $ring 2] - 0.085}]
         lappend taps $body $rx [lindex $ring 1] [lindex $ring 3]
         if {$kind eq "res"} {
+            # Join the stripes alternately at top and bottom. The kit's end contacts are about
+            # 2.1 um long, and their met1 sits 0.06 um inside them.
             lassign [lindex $found 1] cx1 cy1 cx2 cy2
             set pitch [expr {$nf > 1 ? ($cx2 - $cx1 - $w) / ($nf - 1) : 0}]
             set x0 [expr {$cx1 + $w / 2}]
@@ -393,6 +402,7 @@ proc band {x y devices args} {
     return $ytop
 }
 
+# A bar's height: 0.3 um unless the band widens it for this net
 proc barh {wide net} {
     if {[dict exists $wide $net]} {return [dict get $wide $net]}
     return 0.3
