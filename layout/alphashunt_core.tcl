@@ -291,7 +291,7 @@ proc band {x y devices args} {
         if {$kind eq "res"} {
             set body $gates
             set cell [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
-            set params [list l [grid [expr {$l / $nf}]] nx $nf viagl 100 viagr 100]
+            set params [list l [grid [expr {double($l) / $nf}]] nx $nf viagl 100 viagr 100]
             set layers {xpc psc}
         } else {
             if {[llength $diff] != $nf + 1 || [llength $gates] != $nf} {
@@ -461,8 +461,8 @@ proc mim {name x y nx ny} {
     lassign $whole x1 y1 x2 y2
     set pitch [expr {$mim_unit + 3.06}]
     rect m3 $x1 [expr {$y1 + 0.6}] $x2 [expr {$y2 - 0.6}]
-    set bx1 [expr {$x1 + $mim_unit / 2 - 0.06}]
-    set bx2 [expr {$x1 + ($nx - 1) * $pitch + $mim_unit / 2 + 0.46}]
+    set bx1 [expr {$x1 + $mim_unit / 2.0 - 0.06}]
+    set bx2 [expr {$x1 + ($nx - 1) * $pitch + $mim_unit / 2.0 + 0.46}]
     rect m4 $bx1 [expr {$y1 - 1.0}] $bx2 [expr {$y1 + 0.3}]
     return [list $x1 $y1 $x2 $y2 $bx1 $bx2]
 }
