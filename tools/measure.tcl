@@ -15,6 +15,9 @@ namespace eval measure {
     variable limit {1v8 1.95 5v 5.5}
     variable class_label {1v8 "1.8 V" 5v "5 V"}
 
+    # Name the source cell's pass device and cascode by their instances
+    variable source_pair {m1 xm1 m1c xm1c}
+
     # Mark the device table in the overstress listing
     variable table_begin overstress_table_begin
     variable table_end overstress_table_end
@@ -356,6 +359,7 @@ proc measure::overstress_deck {title header netlist circuit parameters} {
     variable table_end
     # Repeat the corner's parameters after the circuit, because the last .param wins and the circuit may hold its own defaults.
     # Set altshow so that show prints whole names, because its default pages cut names and models to 21 characters.
+    # Ask for vdsat too, for the saturation margins of the source pair.
     return [join [list \
         "* $title" \
         ".include \"$header\"" \
@@ -366,7 +370,7 @@ proc measure::overstress_deck {title header netlist circuit parameters} {
         "op" \
         "set altshow" \
         "echo $table_begin" \
-        "show m : vgs vds vbs" \
+        "show m : vgs vds vbs vdsat" \
         "echo $table_end" \
         ".endc" \
         ".end"] \n]\n
@@ -440,11 +444,11 @@ proc measure::show_table {text} {
             fail "cannot parse $where: \"[string trim $line]\""
         }
 
-        # Take the model and the terminal voltages
+        # Take the model, the terminal voltages and the saturation voltage
         if {[llength $words] == 3 && [lindex $words 0] eq "model" && [lindex $words 1] eq "="} {
             set key model
             set value [lindex $words 2]
-        } elseif {[llength $words] == 2 && [lindex $words 0] in {vgs vds vbs}} {
+        } elseif {[llength $words] == 2 && [lindex $words 0] in {vgs vds vbs vdsat}} {
             set key [lindex $words 0]
             if {[catch {number [lindex $words 1]} value]} {
                 fail "cannot parse $where: \"[string trim $line]\""
@@ -458,7 +462,7 @@ proc measure::show_table {text} {
         dict set devices $name $key $value
     }
 
-    # Check that every device is complete
+    # Check that every device is complete, leaving vdsat to the checks that use it
     dict for {name fields} $devices {
         foreach key {model vgs vds vbs} {
             if {![dict exists $fields $key]} {
@@ -542,8 +546,8 @@ proc measure::overstress_worst {devices} {
     return $worst
 }
 
-# Judge an overstress listing and pick its worst devices, inside one instance where a scope is given
-proc measure::overstress_check {listing {scope ""}} {
+# Judge an overstress listing and keep the devices inside one instance where a scope is given
+proc measure::overstress_devices {listing {scope ""}} {
     set faults [ngspice_faults $listing]
     if {[llength $faults] > 0} {
         fail "ngspice reported: [lindex $faults 0]"
@@ -558,7 +562,12 @@ proc measure::overstress_check {listing {scope ""}} {
             fail "no device lies inside the instance $scope"
         }
     }
-    return [overstress_worst $devices]
+    return $devices
+}
+
+# Judge an overstress listing and pick its worst devices, inside one instance where a scope is given
+proc measure::overstress_check {listing {scope ""}} {
+    return [overstress_worst [overstress_devices $listing $scope]]
 }
 
 # Write the figures and the worst devices as lines of text
@@ -571,5 +580,84 @@ proc measure::overstress_report {worst} {
         lappend lines [format "worst %s device: %s at %.6g V (%s)" [dict get $class_label $class] \
             [dict get $worst $class name] [dict get $worst $class volts] [dict get $worst $class pair]]
     }
+    return $lines
+}
+
+# Find the source cell's pass device and cascode, as the one instance that holds both
+proc measure::source_devices {devices {scope ""}} {
+    variable source_pair
+    set where [expr {$scope eq "" ? "in the circuit" : "inside the instance $scope"}]
+    lassign [dict values $source_pair] first second
+
+    # Index the devices by leaf name and parent instance
+    set found {}
+    dict for {instance fields} $devices {
+        set path [split [string tolower [device_name $instance]] .]
+        dict set found [lindex $path end] [join [lrange $path 0 end-1] .] $instance
+    }
+    foreach leaf [list $first $second] {
+        if {![dict exists $found $leaf]} {
+            fail "no device $leaf lies $where"
+        }
+    }
+
+    # Keep the parents that hold both
+    set parents {}
+    foreach parent [dict keys [dict get $found $first]] {
+        if {[dict exists $found $second $parent]} {
+            lappend parents $parent
+        }
+    }
+    if {[llength $parents] == 0} {
+        fail "no instance $where holds both $first and $second"
+    }
+    if {[llength $parents] > 1} {
+        fail "more than one instance $where holds $first and $second: [join [lsort $parents] {, }]"
+    }
+
+    set parent [lindex $parents 0]
+    set pair {}
+    dict for {label leaf} $source_pair {
+        dict set pair $label [dict get $found $leaf $parent]
+    }
+    return $pair
+}
+
+# Give the Vsd margin of the source pair, its drain voltage less its saturation voltage
+proc measure::source_margins {devices {scope ""}} {
+    set margins {}
+    dict for {label instance} [source_devices $devices $scope] {
+        set fields [dict get $devices $instance]
+        if {![dict exists $fields vdsat]} {
+            fail "device $instance has no vdsat in the device table"
+        }
+        set vdsat [dict get $fields vdsat]
+        if {$vdsat <= 0} {
+            fail "device $instance has a vdsat of $vdsat, which is no saturation voltage"
+        }
+
+        # Take vds as listed, because show gives it in the device's own polarity, so for a PMOS it is Vsd
+        set vds [dict get $fields vds]
+        dict set margins $label [dict create name [device_name $instance] \
+            vsd $vds vdsat $vdsat margin [expr {$vds - $vdsat}]]
+    }
+    return $margins
+}
+
+# Write the Vsd margins as figures and lines of text
+proc measure::source_report {margins} {
+    set lines {}
+    dict for {label fields} $margins {
+        lappend lines [figure vsd_margin_$label [dict get $fields margin]]
+    }
+    set least ""
+    dict for {label fields} $margins {
+        lappend lines [format "%s %s: Vsd %.6g V, vdsat %.6g V" [string toupper $label] \
+            [dict get $fields name] [dict get $fields vsd] [dict get $fields vdsat]]
+        if {$least eq "" || [dict get $fields margin] < [dict get $margins $least margin]} {
+            set least $label
+        }
+    }
+    lappend lines [format "least Vsd margin: %s, %.6g V" [string toupper $least] [dict get $margins $least margin]]
     return $lines
 }

@@ -8,6 +8,7 @@ measure::main overstress {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         measure::fail "usage: tclsh tools/overstress.tcl CIRCUIT ?INSTANCE?\
             (prints margin_1v8 and margin_5v over the devices inside INSTANCE, or over all,\
+            and vsd_margin_m1 and vsd_margin_m1c of the source cell's xm1 and xm1c there,\
             with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set)"
     }
     set scope [lindex $argv 1]
@@ -80,10 +81,15 @@ measure::main overstress {
         set faults [measure::ngspice_faults $listing]
         measure::fail "ngspice failed ([string trim [lindex [concat $faults [list $reason]] 0]]), see $log"
     }
-    if {[catch {measure::overstress_check $listing $scope} worst]} {
-        measure::fail "$worst (see $log)"
+    if {[catch {
+        set devices [measure::overstress_devices $listing $scope]
+        set worst [measure::overstress_worst $devices]
+        set margins [measure::source_margins $devices $scope]
+    } reason]} {
+        measure::fail "$reason (see $log)"
     }
 
-    # Print the figures, then the worst devices as plain text
+    # Print the figures, then the worst devices and the source pair as plain text
     puts [join [measure::overstress_report $worst] \n]
+    puts [join [measure::source_report $margins] \n]
 }
