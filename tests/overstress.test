@@ -21,7 +21,7 @@ test listing-good {every kit class is read with whole names, and the worst pair 
     set devices [measure::show_table [read_file [file join $cases overstress_good.log]]]
     list [llength [dict keys $devices]] [lindex [dict keys $devices] 1] \
         [dict get $devices m.xtop.xblock.x6.msky130_fd_pr__nfet_g5v0d10v5] [judge overstress_good.log]
-} -result {8 m.xtop.xblock.x7.msky130_fd_pr__pfet_g5v0d10v5 {model xtop.xblock.x6:nhv_model.31 vgs -1.2 vds 3.8 vbs -1.2} {xtop.xblock.x1 1.89847 vbd 0.0515326 xtop.xblock.x6 5 vgd 0.5}}
+} -result {8 m.xtop.xblock.x7.msky130_fd_pr__pfet_g5v0d10v5 {model xtop.xblock.x6:nhv_model.31 vgs -1.2 vds 3.8 vbs -1.2 vdsat 0.0418945} {xtop.xblock.x1 1.89847 vbd 0.0515326 xtop.xblock.x6 5 vgd 0.5}}
 
 test listing-unknown {a kit device of no known class is named} -body {
     judge overstress_unknown.log
@@ -82,6 +82,72 @@ test listing-no-5v {a listing without 5 V devices is refused} -body {
     judge overstress_no5v.log
 } -returnCodes error -result {the circuit has no 5 V device}
 
+# Take the Vsd margins of the source pair
+
+proc margins {name {scope xdut}} {
+    set devices [measure::overstress_devices [read_file [file join $::cases $name]] $scope]
+    set result {}
+    dict for {label fields} [measure::source_margins $devices $scope] {
+        lappend result $label [dict get $fields name] [format %.6g [dict get $fields margin]]
+    }
+    return $result
+}
+
+proc least {name} {
+    set devices [measure::overstress_devices [read_file [file join $::cases $name]] xdut]
+    lindex [measure::source_report [measure::source_margins $devices xdut]] end
+}
+
+test source-known {each margin is the device's own vds less its vdsat, in the cell that holds both} -body {
+    margins overstress_source.log
+} -result {m1 xdut.x1.x1.xm1 0.15 m1c xdut.x1.x1.xm1c 0.98}
+
+test source-no-scope {without a scope the bench's xm1c and another cell's xm1 are passed over} -body {
+    margins overstress_source.log ""
+} -result {m1 xdut.x1.x1.xm1 0.15 m1c xdut.x1.x1.xm1c 0.98}
+
+test source-report {the figures and the plain lines} -body {
+    set devices [measure::overstress_devices [read_file [file join $cases overstress_source.log]] xdut]
+    join [measure::source_report [measure::source_margins $devices xdut]] \n
+} -result {vsd_margin_m1 = 0.15
+vsd_margin_m1c = 0.98
+M1 xdut.x1.x1.xm1: Vsd 0.57 V, vdsat 0.42 V
+M1C xdut.x1.x1.xm1c: Vsd 1.22 V, vdsat 0.24 V
+least Vsd margin: M1, 0.15 V}
+
+test source-orders {the cascode is found the tighter in both listing orders and at any column width} -body {
+    list [margins overstress_pair_forward.log] [least overstress_pair_forward.log] \
+        [margins overstress_pair_reverse.log] [least overstress_pair_reverse.log]
+} -result {{m1 xdut.x1.x1.xm1 0.5 m1c xdut.x1.x1.xm1c 0.1} {least Vsd margin: M1C, 0.1 V} {m1 xdut.x1.x1.xm1 0.5 m1c xdut.x1.x1.xm1c 0.1} {least Vsd margin: M1C, 0.1 V}}
+
+test source-missing {a source cell without its xm1 is refused, though another cell has one} -body {
+    margins overstress_source_missing.log
+} -returnCodes error -result {no instance inside xdut holds both xm1 and xm1c}
+
+test source-none {a circuit with neither device is refused} -body {
+    margins overstress_two_forward.log
+} -returnCodes error -result {no device xm1 lies inside xdut}
+
+test source-scope {a scope that holds only another cell's xm1 is refused} -body {
+    margins overstress_source.log xdut.x2
+} -returnCodes error -result {no device xm1c lies inside xdut.x2}
+
+test source-twice {two cells that each hold xm1 and xm1c are refused} -body {
+    margins overstress_source_twice.log
+} -returnCodes error -result {more than one instance inside xdut holds xm1 and xm1c: xdut.x1.x1, xdut.x5.x1}
+
+test source-no-vdsat {a listing without the vdsat column is refused} -body {
+    margins overstress_source_novdsat.log
+} -returnCodes error -result {device m.xdut.x1.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5 has no vdsat in the device table}
+
+test source-garbled {a vdsat that does not parse is refused} -body {
+    margins overstress_source_garbled.log
+} -returnCodes error -match glob -result {cannot parse listing line 13: "vdsat*0.24e"}
+
+test source-zero {a vdsat of zero is refused} -body {
+    margins overstress_source_zero.log
+} -returnCodes error -result {device m.xdut.x1.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5 has vdsat 0 V, which is no saturation voltage}
+
 # Run the program
 
 proc refused {args} {
@@ -108,12 +174,35 @@ file mkdir [file join $scratch bench] [file join $scratch parts]
 set circuit [write_file [file join $scratch bench circuit.cir] ".include parts/sources.inc\nxdut a high 0 pair\n"]
 write_file [file join $scratch parts sources.inc] ".param vdd=3.6\nvdd a 0 {vdd}\nvhigh high 0 3.3\n"
 file mkdir [file join $scratch models]
-set netlist [write_file [file join $scratch models cells.spice] {* two devices, both off
+set netlist [write_file [file join $scratch models cells.spice] {* two devices, both off, and a source pair at fixed voltages
+.subckt pair a high vss
+x1 a vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+x2 high vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1
+xs high vss source
+.ends
+.subckt source high vss
+xm1 mid gate high high sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
+xm1c out cascode mid mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
+vgate gate vss 1.8
+vcascode cascode vss 1.6
+vmid mid vss 2.6
+vout out vss 1.8
+.ends
+}]
+set bare [write_file [file join $scratch models bare.spice] {* two devices, both off
 .subckt pair a high vss
 x1 a vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 x2 high vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1
 .ends
 }]
+
+# Take a device's Vsd and vdsat from the program's plain lines
+proc source_line {output label} {
+    if {![regexp -line "^$label \\S+: Vsd (\\S+) V, vdsat (\\S+) V\$" $output -> vsd vdsat]} {
+        error "no line for $label in: $output"
+    }
+    return [list $vsd $vdsat]
+}
 
 test program-kit {a run on the kit gives the margins of two off devices at the corner's vdd, with includes relative to the start folder} -setup {
     set header [write_file [file join $scratch models header.spice] \
@@ -133,7 +222,57 @@ test program-kit {a run on the kit gives the margins of two off devices at the c
         [file isfile [file join $scratch kit overstress.sp]] [file isfile [file join $scratch kit .spiceinit]]
 } -cleanup {
     clear_environment
-} -result {0 {margin_1v8 margin_5v} 1 1 4 1 1 1 1}
+} -result {0 {margin_1v8 margin_5v vsd_margin_m1 vsd_margin_m1c} 1 1 9 1 1 1 1}
+
+test program-kit-source {on the kit the source pair's Vsd is the one its sources set, and its vdsat is the operating point's} -setup {
+    set header [write_file [file join $scratch models header.spice] \
+        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"]
+    signoff_environment [file join $scratch kit_source] $header $netlist
+} -body {
+    set here [pwd]
+    cd $scratch
+    lassign [run_tool overstress.tcl bench/circuit.cir] status output messages
+    cd $here
+    set figures [figures $output]
+    lassign [source_line $output M1] vsd_m1 vdsat_m1
+    lassign [source_line $output M1C] vsd_m1c vdsat_m1c
+
+    # Read vdsat of both devices through @-syntax in a deck of its own
+    set deck [file join $scratch kit_source vdsat.sp]
+    write_file $deck [join [list "* vdsat of the source pair" ".include \"$header\"" ".include \"$netlist\"" \
+        ".include \"[file join $scratch bench circuit.cir]\"" .control op \
+        "print @m.xdut.xs.xm1.msky130_fd_pr__pfet_g5v0d10v5\[vdsat\] @m.xdut.xs.xm1c.msky130_fd_pr__pfet_g5v0d10v5\[vdsat\]" \
+        .endc .end] \n]
+    set here [pwd]
+    cd $scratch
+    run_ngspice $scratch $deck
+    cd $here
+    set log [read_file [file join $scratch ngspice.log]]
+    regexp -line {xm1\.\S+\[vdsat\] = (\S+)$} $log -> operating_m1
+    regexp -line {xm1c\.\S+\[vdsat\] = (\S+)$} $log -> operating_m1c
+
+    list $status [within $vsd_m1 0.7 2e-3] [within $vsd_m1c 0.8 2e-3] \
+        [within $vdsat_m1 $operating_m1 1e-6] [within $vdsat_m1c $operating_m1c 1e-6] \
+        [within [dict get $figures vsd_margin_m1] [expr {$vsd_m1 - $operating_m1}] 1e-5] \
+        [within [dict get $figures vsd_margin_m1c] [expr {$vsd_m1c - $operating_m1c}] 1e-5] \
+        [expr {$operating_m1 > 0.05 && $operating_m1c > 0.05}]
+} -cleanup {
+    clear_environment
+} -result {0 1 1 1 1 1 1 1}
+
+test program-no-source {a run on the kit without the source pair prints no figure} -setup {
+    set header [write_file [file join $scratch models header.spice] \
+        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"]
+    signoff_environment [file join $scratch kit_bare] $header $bare
+} -body {
+    set here [pwd]
+    cd $scratch
+    set result [refused bench/circuit.cir]
+    cd $here
+    set result
+} -cleanup {
+    clear_environment
+} -match glob -result {1 {} {overstress: no device xm1 lies in the circuit (see *)}}
 
 test program-ngspice-error {a deck that ngspice cannot run is refused} -setup {
     set header [write_file [file join $scratch plain.spice] ".param vdd=1.8\n"]

@@ -586,7 +586,7 @@ proc measure::overstress_report {worst} {
 # Find the source cell's pass device and cascode, as the one instance that holds both
 proc measure::source_devices {devices {scope ""}} {
     variable source_pair
-    set where [expr {$scope eq "" ? "in the circuit" : "inside the instance $scope"}]
+    set where [expr {$scope eq "" ? "in the circuit" : "inside $scope"}]
     lassign [dict values $source_pair] first second
 
     # Index the devices by leaf name and parent instance
@@ -633,7 +633,7 @@ proc measure::source_margins {devices {scope ""}} {
         }
         set vdsat [dict get $fields vdsat]
         if {$vdsat <= 0} {
-            fail "device $instance has a vdsat of $vdsat, which is no saturation voltage"
+            fail "device $instance has vdsat [format %g $vdsat] V, which is no saturation voltage"
         }
 
         # Take vds as listed, because show gives it in the device's own polarity, so for a PMOS it is Vsd
