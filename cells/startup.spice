@@ -39,4 +39,22 @@ XMHS X OK H VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 p
 XMST X SENSE GND GND sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ same as the sense diode, so it copies the sensed 10 uA
 XMIP OK X VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ inverter, OK high while the shunt is fed
 XMIN OK X GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ inverter
+
+* wire loads at 0.1 fF/um, in a block about 60 um by 50 um
+CWIRE_VU1 VU1 GND 1f $ 10 um between neighbours in the bias chain
+CWIRE_VU2 VU2 GND 1f $ bias chain
+CWIRE_VU3 VU3 GND 1f $ bias chain
+CWIRE_VBM VBM GND 1f $ 10 um between the two bias diodes
+CWIRE_RB1 RB1 GND 1f $ 10 um inside the REF stack
+CWIRE_RB2 RB2 GND 1f $ REF stack
+CWIRE_PU PU GND 3f $ 30 um from the cascode up to the mirror on the VIN side
+CWIRE_EN EN GND 6f $ 60 um, across the block to the clamp, the switch and both pull-down gates
+CWIRE_EC EC GND 1f $ 10 um between the clamp diodes
+CWIRE_ED ED GND 1f $ 10 um from the switch to the detector
+CWIRE_Y Y GND 2f $ 20 um joining the pull-down, the replica and its cascode
+CWIRE_Z Z GND 1f $ 10 um from the cascode to its sink
+CWIRE_PB PB GND 3f $ 30 um along four mirror gates
+CWIRE_X X GND 3f $ 30 um joining three drains and the inverter
+CWIRE_H H GND 1f $ 10 um to the hysteresis switch
+CWIRE_OK OK GND 4f $ 40 um from the inverter back to the switch and the hysteresis gate
 .ends
