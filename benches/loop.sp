@@ -1,11 +1,13 @@
 * alphashunt loop gains by double injection
 .include ../cells/alphashunt_core.spice
+.include ../cells/alphashunt.spice
 .include frontend.inc
 
 * alphashunt from its core, opened at FB and at SENSE
 XCORE VIN VOUT VREF FBOTA IREF GATE G G SENSE SENSEGM REF VB 0 0 alphashunt_core
 XDIVIDER VOUT FBDIVIDER 0 divider
 XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
+XWIRES VIN VOUT FBOTA GATE SENSE REF VB 0 alphashunt_wires
 
 * voltage loop break, divider side JVY, OTA side JVX
 VVY JVY FBDIVIDER 0

@@ -1,5 +1,6 @@
 * alphashunt full-range load ramp with a step on it
 .include ../cells/alphashunt_core.spice
+.include ../cells/alphashunt.spice
 .include frontend.inc
 .param iload=0
 
@@ -8,6 +9,7 @@ XCORE VIN VOUT VREF FB IREF GATE G G SENSE SENSE REF VB SHUNTRETURN 0 alphashunt
 VSHUNT SHUNTRETURN 0 0
 XDIVIDER VOUT FB 0 divider
 XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
+XWIRES VIN VOUT FB GATE SENSE REF VB 0 alphashunt_wires
 
 * ramp sink, 0 to 5 mA in 200 us and back
 IRAMP 0 RAMPGATE pwl(0 0 20u 0 220u 100u 240u 100u 440u 0)
