@@ -16,14 +16,14 @@ XMPP2 VCASP VCASP VCASPM VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 a
 
 * Compare FB with VREF
 XMT TAIL NBIAS GND GND sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ ten units, 10 uA
-XMIP FOLDREF VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ weak inversion, 125 uS at 5 uA
-XMIN FOLDFB FB TAIL GND sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ weak inversion, 125 uS at 5 uA
+XMIP FOLDREF VREF TAIL GND sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ weak inversion, 125 uS at 5 uA
+XMIN FOLDFB FB TAIL GND sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ weak inversion, 125 uS at 5 uA
 
 * Fold into PMOS cascodes
 XMSP FOLDFB PBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=11 ad=12.76 as=12.76 pd=94.38 ps=94.38 $ eleven units, 11 uA exceeds the whole tail and no fold starves
 XMSM FOLDREF PBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=44 l=4 nf=11 ad=12.76 as=12.76 pd=94.38 ps=94.38 $ eleven units, 11 uA exceeds the whole tail and no fold starves
-XMCP G VCASP FOLDFB VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ low Vsg leaves source headroom, fold pole near 80 MHz
-XMCM MIRROR VCASP FOLDREF VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ low Vsg leaves source headroom, fold pole near 80 MHz
+XMCP G VCASP FOLDFB VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ low Vsg leaves source headroom, fold pole near 80 MHz
+XMCM MIRROR VCASP FOLDREF VOUT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ low Vsg leaves source headroom, fold pole near 80 MHz
 
 * Mirror onto the output
 XMKP G VCASN SINKFB GND sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ small Vdsat holds 60 dB down to G of 0.37 V at tt
@@ -38,10 +38,10 @@ XMRP CLAMPREF CLAMPREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 
 
 * Clamp G to the replica
 XMCT CLAMPTAIL PBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ twelve units, 12 uA sets the clamp error near 10 mV
-XMCA CLAMPDIODE GCLAMP CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 32/1 for low offset and low output conductance
-XMCB CLAMPGATE CLAMPREF CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 32/1 for low offset and low output conductance
-XMCM1 CLAMPDIODE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
-XMCM2 CLAMPGATE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
+XMCA CLAMPDIODE GCLAMP CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 32/1 for low offset and low output conductance
+XMCB CLAMPGATE CLAMPREF CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 32/1 for low offset and low output conductance
+XMCM1 CLAMPDIODE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
+XMCM2 CLAMPGATE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
 XMCD CLAMPGATE CLAMPGATE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the pull-down, low impedance keeps the clamp loop single-pole
 XMPD G CLAMPGATE GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96 $ 12:1 sinks the full OTA pull-up with CLAMPGATE below 0.7 V, standard Vt for low leakage
 .ends
