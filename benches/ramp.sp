@@ -10,26 +10,26 @@ XDIVIDER VOUT FB 0 divider
 XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
 
 * ramp sink, 0 to 5 mA in 200 us and back
-IRAMP 0 RAMPGATE pwl(0 0 20u 0 220u 100u 240u 100u 440u 0)
+IRAMP 0 RAMPGATE pwl(0 0 5u 0 205u 100u 225u 100u 425u 0)
 XRAMPDIODE RAMPGATE RAMPGATE 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=41 ps=41
 XRAMPSINK VOUT RAMPGATE 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=1 nf=50 ad=290 as=290 pd=2058 ps=2058
 
 * 150 uA step up on the rising ramp, down on the falling one
-ISTEP 0 STEPGATE pwl(0 0 150u 0 150.002u 150u 340u 150u 340.002u 0)
+ISTEP 0 STEPGATE pwl(0 0 135u 0 135.002u 150u 325u 150u 325.002u 0)
 XSTEPDIODE STEPGATE STEPGATE 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XSTEPSINK VOUT STEPGATE 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 
 .save v(VOUT) i(VSHUNT)
-.tran 10n 460u 0 100n
+.tran 10n 430u 0 100n
 .control
 run
 * shunt device alone
 let shunt_current = i(VSHUNT)
-meas tran vout_start avg v(VOUT) from=10u to=20u
-meas tran vout_low min v(VOUT) from=20u to=460u
-meas tran vout_high max v(VOUT) from=20u to=460u
-meas tran shunt_min min shunt_current from=20u to=460u
-meas tran shunt_max max shunt_current from=20u to=460u
+meas tran vout_start avg v(VOUT) from=2u to=5u
+meas tran vout_low min v(VOUT) from=5u to=430u
+meas tran vout_high max v(VOUT) from=5u to=430u
+meas tran shunt_min min shunt_current from=5u to=430u
+meas tran shunt_max max shunt_current from=5u to=430u
 let vout_deviation = max(vout_high - vout_start, vout_start - vout_low)
 print vout_deviation
 .endc
