@@ -100,6 +100,13 @@ test loop-never {a gain that never reaches 1 is refused} -body {
     refused voltage $path
 } -match glob -result {1 {} {loopgain: |T| never falls through 1 *}}
 
+test loop-unstable-open {a loop gain with a pole in the right half-plane is refused} -body {
+    set path [write_loop [file join $scratch unstable.txt] {{f} {
+        measure::complex_divide {1000.0 0.0} [measure::complex_multiply [list 1.0 [expr {-$f / 100.0}]] [list 1.0 [expr {$f / 1e5}]]]
+    }} 0.75]
+    refused current $path
+} -match glob -result {1 {} {loopgain: phase at crossover is +5* degrees, above 0, so the break leaves an unstable open loop}}
+
 test loop-short-range {a sweep that stops before crossover is refused} -body {
     refused current [write_loop [file join $scratch short.txt] $two_poles 0.75 1 1e3]
 } -match glob -result {1 {} {loopgain: |T| never falls through 1 *}}

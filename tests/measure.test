@@ -272,6 +272,17 @@ test loop-above {a range that ends before crossover is refused} -body {
     measure::loop_figures $frequencies $gains
 } -returnCodes error -match glob -result {*never falls through 1*}
 
+test loop-unstable-open {a pole in the right half-plane is refused, not given a margin above 180 degrees} -body {
+    # Take the two-pole magnitude with the first pole mirrored, so the phase rises to nearly +90
+    set gain {{w} {
+        set p1 [expr {2 * acos(-1.0) * 100}]
+        set p2 [expr {2 * acos(-1.0) * 1e5}]
+        measure::complex_divide {1000.0 0.0} [measure::complex_multiply [list 1.0 [expr {-$w / $p1}]] [list 1.0 [expr {$w / $p2}]]]
+    }}
+    lassign [loop_gain $gain 1 1e9 50] frequencies gains
+    measure::loop_figures $frequencies $gains
+} -returnCodes error -match glob -result {phase at crossover is +5* degrees, above 0*}
+
 # Judge overstress
 
 test peak-pairs {each of the six terminal pairs can be the worst} -body {

@@ -330,6 +330,12 @@ proc measure::loop_figures {frequencies gains} {
     dict set result crossover_hz [expr {10 ** $log_crossover}]
     dict set result pm_deg [expr {180 + $crossover_phase}]
 
+    # Refuse a phase above 0 at crossover. Only an open loop that is unstable by itself shows one
+    # (for example a second path around the break), and its margin would pass any limit.
+    if {$crossover_phase > 0} {
+        fail [format "phase at crossover is %+.4g degrees, above 0, so the break leaves an unstable open loop" $crossover_phase]
+    }
+
     # Find the first pass of the phase through -180 above crossover
     for {set index $crossing} {$index < [llength $frequencies] - 1} {incr index} {
         set next [expr {$index + 1}]
