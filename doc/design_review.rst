@@ -42,8 +42,9 @@ First review
      - The starvation guard (trip at 5 %, release at 20 %) adds its pull to
        TA1's when the shunt starves. The ramp bench measures the least shunt
        current.
-     - Own rows ramp_shunt and ramp_deviation, every corner. The ramp under
-       mismatch is pending.
+     - Own rows ramp_shunt and ramp_deviation, every corner, and
+       ramp_shunt_mismatch and ramp_deviation_mismatch with 30 mismatch
+       samples at ss_cold. ramp_shunt_mismatch is open.
    * - R4
      - Budget arithmetic of M1, CDEC and the gate node.
      - major
@@ -56,7 +57,7 @@ First review
      - major
      - TA1 branches of 1 uA or less with input and mirror devices of
        100 um2 or more.
-     - A step row with 30 mismatch samples at ss_cold (stage 2, pending)
+     - Own row load_step_mismatch, 30 mismatch samples at ss_cold
    * - R6
      - REF cannot bias the VIN-domain blocks directly.
      - major
@@ -99,8 +100,8 @@ Second review
        crossover at 70 kHz. The least shunt current is 51 uA to 60 uA over
        the corners, with no margin left for mismatch. A TA1 whose gain rises
        for large filtered errors is the planned fix.
-     - Own row ramp_shunt, every corner. Open: the ramp under mismatch
-       (mismatch-ramp on the pending list).
+     - Own row ramp_shunt, every corner. Open: ramp_shunt_mismatch on the
+       pending list.
    * - 2
      - A diode clamp that holds G at VOUT less the Vsg of M2 at 50 uA still
        conducts a few uA at the 250 uA point, so its conductance is near the
@@ -110,5 +111,5 @@ Second review
        the clamp level, and a small amplifier drives a pull-down on G that
        carries 0.5 nA at most in normal operation. The plan's diode was not
        simulated.
-     - Own row voltage_dc_gain, at least 40 dB with both loops closed, every
-       corner
+     - Own row voltage_dc_gain, at least 40 dB with both loops closed, and
+       own row clamp_pm, the engaged clamp's phase margin, every corner
