@@ -10,7 +10,10 @@
 * lowers the loop gain, so the held rail is the worse case.
 VHOLD VOUT 0 {1.8-sag}
 
-* Drive TA1's input to VOUT, so that M1 is off and sends no current into VHOLD
+* Drive TA1's input to VOUT, so that M1 is off and sends no current into VHOLD.
+* Both M1 and its cascode are then off, and at 5.5 V their shared node only
+* converges with a leakage path from every node.
+.options rshunt=1e12
 XCORE VIN VOUT VREF FB IREF GATE G GCLAMP SENSE VOUT REF VB SHUNTRETURN 0 alphashunt_core
 VSHUNT SHUNTRETURN 0 0
 XDIVIDER VOUT FB 0 divider
