@@ -175,3 +175,68 @@ replica sits at about 4 V, and impact ionization there adds about 2.4 uA of
 drain current to its 0.7 uA, which satisfies the 3 uA sink while M1 carries
 only 1 mA. The replica is now W/L 2.05/4, and every corner starts with 6.0 mA
 to 6.4 mA of peak input current.
+
+Clamp loop read with the rail free
+----------------------------------
+
+The first clamp bench held VOUT only at DC, through 1 H. The loop gain at the
+break between G and GCLAMP then sat near 1 with 180 degrees from 1 kHz to
+1 MHz, and the loop-gain script printed a phase margin of 424 degrees. With
+the clamp engaged, M2 makes VOUT follow G and CLAMPREF follows VOUT, so the
+free rail has no operating point of its own. The bench now holds the rail a
+little below 1.8 V, so that the OTA pulls G up into the clamp, and the
+measurement library refuses a loop whose phase at crossover is above
+0 degrees. Near the clamp's crossover the free rail only lowers the loop gain,
+so the held rail is the harder case.
+
+Clamp bench at 5.5 V
+--------------------
+
+With the rail held and TA1's input tied to VOUT, M1 and M1C are both off, and
+at ss_cold_5v5 the node between them floats. The operating point then came
+only from ngspice's transient fallback. The bench sets rshunt to 1e12 ohm,
+which moves the phase margins by less than 0.001 degrees. At 2 mV below
+1.8 V the OTA's own offset left the clamp off in 10 to 15 of 30 samples, so
+the row starts at 10 mV.
+
+Shunt current on the ramp under mismatch
+----------------------------------------
+
+Under 30 mismatch samples at ss_cold the least shunt current on the ramp
+falls below the own row's 50 uA at the mean less 3 sigma. TA1's offset
+spreads the shunt current at rest by about 14 uA (1 sigma), the ramp's lag
+takes about 55 uA more before the step on the rising ramp, and the 150 uA
+step then carries the low samples into the gate clamp, whose own level
+spreads by 5.6 uA (1 sigma) from the clamp amplifier's offset and the
+replica's Vsg. The output deviation under the same samples stays far inside
+its row. Three attempts were made, each in a copy of the cells.
+
+1. A four-finger clamp replica at 2 uA left the clamp level's spread at
+   5.2 uA against 5.3 uA.
+2. The clamp pair at L = 2 um cut the spread to 4.9 uA, but the engaged
+   clamp's least phase margin under mismatch fell to 40.7 degrees.
+3. A one-sided boost in TA1, which adds pull-down on GATE once a low-passed
+   SENSE error passes a dead zone set by a 1.13 ratio of a pair's currents,
+   raised the least sample from 46.0 uA to 60.5 uA and the mean less 3 sigma
+   from 38.6 uA to 50.1 uA (0 pF) and from 40.0 uA to 42.6 uA (200 pF). It
+   costs about 1 pF on REF, 4 uA and six MIM units.
+
+These figures come from the schematic at ss_cold before the current loop was
+rescaled (second pole and 32 CDEC units). None of the three was kept. The
+row stays open, and the boost with a lower TA1 offset is the next step.
+
+Losing IREF under load
+----------------------
+
+With the cascoded source, losing IREF under 5 mA takes the rail to about
+0 V, where the uncascoded source held 1.67 V to 1.77 V. The cascode's bias
+is three REF units, so M1C turns off with REF. The rail returns once IREF
+does, with no peak above 1.95 V, and the reference-fault rows hold both.
+
+Line bench start
+----------------
+
+ngspice solves the operating point at a source's DC value, not at the first
+point of its waveform. The line bench therefore gives the supply source a DC
+value equal to its starting level, or the run at tt began at 3.6 V and took
+an extra step to 3.0 V at the first instant.
