@@ -28,12 +28,9 @@ IINJ 0 JX dc 0 ac 0
 .save v(JY) v(JX) i(VY) i(VX) i(VSHUNT)
 .control
 op
+* Print M2's own current, which sits at the clamp level (near 55 uA, not 250 uA) only while the clamp holds G
 let shunt_current = i(VSHUNT)
-
-* Take the pull-down's current by its schematic name. An extracted core
-* renames the device, and the run then stops on this line.
-let pulldown_current = @m.xcore.x4.xmpd.msky130_fd_pr__nfet_01v8[id]
-print shunt_current pulldown_current
+print shunt_current
 
 * inject voltage, then current
 alter VINJ ac = 1
