@@ -222,8 +222,14 @@ its row. Three attempts were made, each in a copy of the cells.
    costs about 1 pF on REF, 4 uA and six MIM units.
 
 These figures come from the schematic at ss_cold before the current loop was
-rescaled (second pole and 32 CDEC units). None of the three was kept. The
-row stays open, and the boost with a lower TA1 offset is the next step.
+rescaled (second pole and 32 CDEC units). On the rescaled cells
+(``signoff sim signoff/alphashunt.toml ramp --corner ss_cold --samples 30``)
+the row reads 37.9 uA at 0 pF, with 42.6 uA in the least sample. A fourth
+attempt raised the clamp to about 65 uA in M2 (XMRP at 5 um). It gave 47.4 uA,
+but the output deviation on the ramp under mismatch grew from 74 mV to
+128 mV, because the engaged clamp lets VOUT sag for longer. None of the four
+was kept. The row stays open, and the boost with a lower TA1 offset is the
+next step.
 
 Losing IREF under load
 ----------------------
