@@ -34,7 +34,7 @@ XMBM SINKREF MIRROR GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16
 * Copy M2 at 50 uA
 XMRS CLAMPMID NBIAS GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series, 0.5 uA
 XMRT CLAMPREF NBIAS CLAMPMID GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series, 0.5 uA
-XMRP CLAMPREF CLAMPREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of M2, 0.5 uA here matches 50 uA in M2
+XMRP CLAMPREF CLAMPREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ one finger narrowed to 7.5 um, so 0.5 uA here holds M2 near 55 uA once the clamp engages at ss -40 C
 
 * Clamp G to the replica
 XMCT CLAMPTAIL PBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ twelve units, 12 uA sets the clamp error near 10 mV

@@ -1,13 +1,10 @@
 # alphashunt core layout
 
-# Device sizes as in cells/: w over all fingers, l, and the fingers drawn. A resistor gives its
-# width, length and stripes. XM1, XM1C, XMIA, XMIB, XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC,
-# XMPOC, XMIP, XMIN, XMCP, XMCM, XMCA, XMCB, XMCM1 and XMCM2 are drawn with more fingers than
-# the schematic's nf. LVS merges the fingers, but the schematic's nf and junction areas should
-# follow the drawing.
+# Device sizes as in cells/: w over all fingers, l, and the fingers drawn, which equal the
+# schematic's nf. A resistor gives its width, length and stripes.
 set sizes {
-    source      XM1     1200  1    60
-    source      XM1C    1650  0.5  75
+    source      XM1     2400  2    96
+    source      XM1C    3300  1    120
     source      XMCD    0.42  2    1
     source      XMCN    2     1    1
     source      XMCR    12    2    3
@@ -21,6 +18,7 @@ set sizes {
     current_gm  XMIA    100   2    8
     current_gm  XMIB    100   2    8
     current_gm  XRDEG   0.35  131  10
+    current_gm  XRFILT  0.35  393  30
     current_gm  XMDA    5     20   2
     current_gm  XMDB    5     20   2
     current_gm  XMSN    5     20   2
@@ -60,7 +58,7 @@ set sizes {
     voltage_ota XMBM    4     2    2
     voltage_ota XMRS    4     2    1
     voltage_ota XMRT    4     2    1
-    voltage_ota XMRP    8     0.5  1
+    voltage_ota XMRP    7.5   0.5  1
     voltage_ota XMCT    48    4    12
     voltage_ota XMCA    32    1    8
     voltage_ota XMCB    32    1    8
@@ -72,11 +70,15 @@ set sizes {
 
 # Capacitor units of 30 um by 30 um
 set cout_units 56
-set cdec_units 28
-set ccas_units 2
+set cdec_units 32
+set ccas_units 12
 set cg_units 6
+set cfilt_units 1
 set cap_rows 7
 set mim_unit 30
+
+# TA1's widest bands, the PMOS mirror rows, are this wide in um. Its channel follows them.
+set ta1_width 124.1
 
 foreach {cell device w l fingers} $sizes {
     set size($cell,$device) [list $w $l $fingers]
@@ -146,16 +148,6 @@ proc channel {name x0 nets} {
         set x [expr {$x + $width + 0.3}]
     }
     return $x
-}
-
-# The width that a channel of these nets takes
-proc channel_width {nets} {
-    set width 0
-    foreach item $nets {
-        lassign $item net w
-        set width [expr {$width + ($w eq "" ? 0.4 : $w) + 0.3}]
-    }
-    return $width
 }
 
 # A via2 from a bar onto its net's track
@@ -463,7 +455,9 @@ proc mim {name x y nx ny} {
     rect m3 $x1 [expr {$y1 + 0.6}] $x2 [expr {$y2 - 0.6}]
     set bx1 [expr {$x1 + $mim_unit / 2.0 - 0.06}]
     set bx2 [expr {$x1 + ($nx - 1) * $pitch + $mim_unit / 2.0 + 0.46}]
-    rect m4 $bx1 [expr {$y1 - 1.0}] $bx2 [expr {$y1 + 0.3}]
+    # The met4 of a column's top plates reaches below the column, but a lone unit's starts 0.4 um
+    # inside it, so the bus rises further there
+    rect m4 $bx1 [expr {$y1 - 1.0}] $bx2 [expr {$y1 + ($ny > 1 ? 0.3 : 1.0)}]
     return [list $x1 $y1 $x2 $y2 $bx1 $bx2]
 }
 
@@ -506,6 +500,25 @@ proc mim_field {name x y units ny} {
         rect m3 [lindex $box 0] [expr {$y + 0.6}] [lindex $box 2] [expr {[lindex $more 3] - 0.6}]
     }
     return $box
+}
+
+# Columns that a field of units takes, and the rows of its last column
+proc columns {units} {
+    expr {$units / $::cap_rows + ($units % $::cap_rows > 0)}
+}
+
+proc last_rows {units} {
+    expr {$units % $::cap_rows ? $units % $::cap_rows : $::cap_rows}
+}
+
+# A met4 path from a capacitor's foot bus at x down to height y, and along it to a track
+proc foot_to {chan net x fy y} {
+    global track
+    lassign $track($chan,$net) xt width
+    rect m4 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$fy - 0.9}]
+    rect m4 [expr {min($x, $xt - $width / 2)}] [expr {$y - 0.4}] [expr {max($x, $xt + $width / 2)}] [expr {$y + 0.4}]
+    via 3 $xt $y [expr {$width - 0.1}] 0.7
+    lappend ::span($chan,$net) [expr {$y - 0.4}] [expr {$y + 0.4}]
 }
 
 # Alternate two nets along the nf + 1 stripes of a diffusion, starting with the first
@@ -651,7 +664,7 @@ proc gm_bands {x y} {
     lassign [shared $cell XMIA XMIB] w l
     set half [lrepeat [expr {[lindex [finger $cell XMIA] 2] / 4}] x]
     set devices {}
-    foreach name {pair_a1 pair_b1 pair_b2 pair_a2} side {a b b a} gate {SENSEGM REF REF SENSEGM} {
+    foreach name {pair_a1 pair_b1 pair_b2 pair_a2} side {a b b a} gate {sense_filtered REF REF sense_filtered} {
         set drains [lmap _ $half {list drain_$side $gate}]
         lappend devices [fet $name phv $w $l [pairs tail_$side $drains] tail_$side]
     }
@@ -666,26 +679,53 @@ proc gm_bands {x y} {
     return $y
 }
 
-# Rail current source, its cascode and the cascode's bias
-proc source_bands {x y} {
+# TA1's input filter and the cascode's bias, in a column between TA1's channel and the
+# source's. XRFILT is wired to TA1's channel on its left, the bias to the source's on its right,
+# and CFILT sits on top. Returns the column's top.
+proc filter_column {x y} {
+    global chan mim_unit
+    lassign $::size(current_gm,XRFILT) width length stripes
+    set chan gm
+    set y [band $x $y [list [list rfilt res $width $length $stripes {SENSEGM sense_filtered} GND]]]
+
     set cell source
     lassign [finger $cell XMCR] w l nf
-    set y [band $x $y [list \
+    set chan right
+    set y [band $x [expr {$y + 0.5}] [list \
         [list vcas_diode phv {*}[shared $cell XMCD] 1 {VCAS VIN} VCAS VIN] \
         [list vcas_cascode nhv {*}[shared $cell XMCN] 1 {VCAS CASLOW} VB GND] \
         [list vcas_sink nfet $w $l $nf [alternate $nf CASLOW GND] [lrepeat $nf REF] GND] \
-    ] -gap 2.5]
+    ] -gap 2.5 -side e]
 
-    # Draw M1 below its cascode, so that GATE stays away from VOUT, both in one substrate ring
-    set ring_y [expr {$y + 0.5}]
-    lassign [finger $cell XM1] w l nf
-    set y [band $x [expr {$y + 1.5}] [list \
-        [list m1 phv $w $l $nf [alternate $nf VIN MID] [lrepeat $nf GATE] VIN] \
-    ] -wide {VIN 2.0 MID 2.0 GATE 1.0}]
-    lassign [finger $cell XM1C] w l nf
-    set y [band $x [expr {$y + 1.0}] [list \
-        [list m1c phv $w $l $nf [alternate $nf MID VOUT] [lrepeat $nf VCAS] MID] \
-    ] -wide {MID 2.0 VOUT 2.0}]
+    # Draw CFILT, its top plate strapped to TA1's channel and its bottom plate to the source's
+    # GND track through the contact strip on the unit's right edge. The strap to the top plate
+    # runs 0.7 um below it, because a lone unit's plate does not reach down to its bus.
+    lassign [mim cfilt $x [expr {$y + 1.5}] 1 $::cfilt_units] cx1 cy1 cx2 cy2 bx1 bx2
+    strap_to gm sense_filtered $bx1 [expr {$cy1 - 1.4}] [expr {$cy1 - 0.3}]
+    strap_to right GND [expr {$cx1 + $mim_unit + 1.6}] [expr {$cy1 + 1.0}] [expr {$cy1 + 2.0}]
+    return $cy2
+}
+
+# Rail current source and its cascode, half of each device a row, both rows in one substrate ring
+proc source_bands {x y} {
+    set cell source
+    lassign [finger $cell XM1] w1 l1 nf1
+    lassign [finger $cell XM1C] w2 l2 nf2
+    if {$nf1 % 2 || $nf2 % 2} {
+        error "$cell: XM1 and XM1C are drawn in two rows and need even finger counts"
+    }
+    set half1 [expr {$nf1 / 2}]
+    set half2 [expr {$nf2 / 2}]
+
+    # Draw M1 next to the channel in each row, so that GATE stays short and its bars lie below
+    # the rows, away from VOUT's bars above them
+    set ring_y $y
+    foreach row {a b} {
+        set y [band $x [expr {$y + 1.0}] [list \
+            [list m1_$row phv $w1 $l1 $half1 [alternate $half1 VIN MID] [lrepeat $half1 GATE] VIN] \
+            [list m1c_$row phv $w2 $l2 $half2 [alternate $half2 MID VOUT] [lrepeat $half2 VCAS] MID] \
+        ] -wide {VIN 1.5 MID 1.5 VOUT 1.5 GATE 1.0}]
+    }
     guard GND [expr {$x - 0.6}] $ring_y [expr {$::xmax + 1.0}] [expr {$y + 0.3}]
     return [expr {$y + 0.6}]
 }
@@ -709,14 +749,10 @@ if {[catch {
     set top(left) [shunt_band [expr {$x + 1.0}] [expr {$y + 0.5}]]
     set x_gm [expr {$xmax + 3.0}]
 
-    # Draw TA1 and the source with their channels side by side. The source's channel lies under
-    # CDEC's bottom plate, so that VIN rises straight into it, and GATE crosses between the two
-    # channels in a few um.
-    set field_cdec [expr {(1 + $cout_units / $cap_rows + ($cout_units % $cap_rows > 0)) * $pitch}]
+    # Draw TA1 with its channel just past its widest bands, the PMOS mirror rows
     set gm_nets {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 1.0} pbias bias_low tail_a tail_b drain_a
-        drain_b SENSEGM REF sink_a sink_b mirror mirror_low source_low}
-    set x_right [expr {$field_cdec + 0.5}]
-    set x [channel gm [expr {$x_right - [channel_width $gm_nets] - 0.3}] $gm_nets]
+        drain_b SENSEGM sense_filtered REF sink_a sink_b mirror mirror_low source_low}
+    set x [channel gm [expr {$x_gm + $ta1_width + 0.5}] $gm_nets]
     puts "drawing TA1"
     set chan gm
     set xmax 0
@@ -724,16 +760,22 @@ if {[catch {
     if {$xmax > [lindex $track(gm,GND) 0] - 1.0} {
         error "TA1 reaches [grid $xmax] um and runs into its channel"
     }
-    puts "drawing the source"
-    set chan right
-    set x [channel right $x_right {{VIN 2.0} {GATE 1.0} {GND 1.0} {MID 2.0} {VOUT 2.0} VCAS CASLOW
-        VB REF}]
-    set top(source) [source_bands [expr {$x + 1.0}] 0]
 
-    # Draw CCAS beside the source, its plates on VCAS and VIN
-    puts "drawing CCAS"
-    lassign [mim ccas [expr {$xmax + 3.0}] 13.5 1 $ccas_units] cx1 cy1 cx2 cy2 bx1 bx2
-    strap_to right VCAS $bx1 [expr {$cy1 - 1.0}] [expr {$cy1 + 0.3}]
+    # Draw the filter column between the two channels, then the source. CFILT keeps 1.5 um from
+    # the tracks on either side (capm.11 and capm.2b). GATE crosses from TA1's channel to the
+    # source's under the column.
+    puts "drawing the filter column and the source"
+    set x_filter [expr {$x + 1.2}]
+    set x [channel right [expr {$x_filter + $mim_unit + 3.36}] {{VIN 2.0} {GATE 1.0} {GND 1.0}
+        {MID 2.0} {VOUT 2.0} VCAS CASLOW VB REF}]
+    set xmax 0
+    set top(filter) [filter_column $x_filter 0]
+    if {$xmax > [lindex $track(right,VIN) 0] - 1.5} {
+        error "the filter column reaches [grid $xmax] um and runs into the source's channel"
+    }
+    set chan right
+    set xmax 0
+    set top(source) [source_bands [expr {$x + 1.0}] 0]
 
     # Join the channels with met4 lanes over the transistors. VOUT also rises on its own track to
     # the output capacitor's bus.
@@ -744,19 +786,23 @@ if {[catch {
     lane VIN 8.6 2.0 {gm right}
     lane GATE 11.0 1.0 {gm right}
 
-    # Draw the capacitor field: CG, the output capacitor and CDEC side by side, feet on one line
+    # Draw the capacitor field, feet on one line: CG and the output capacitor on the ground
+    # sheet, then CDEC and CCAS on the VIN sheet, CDEC over the source's channel
     puts "drawing the capacitor field"
-    set fy [expr {max($top(left), $top(gm), $top(source), $cy2) + 3.0}]
+    set fy [expr {max($top(left), $top(gm), $top(filter), $top(source)) + 3.0}]
+    set field_vin [expr {(1 + [columns $cout_units]) * $pitch}]
     set cg [mim_field cg 0 $fy $cg_units $cg_units]
     set cout [mim_field cout $pitch $fy $cout_units $cap_rows]
-    set cdec [mim_field cdec $field_cdec $fy $cdec_units $cap_rows]
+    set cdec [mim_field cdec $field_vin $fy $cdec_units $cap_rows]
+    set ccas [mim_field ccas [expr {$field_vin + [columns $cdec_units] * $pitch}] $fy $ccas_units $cap_rows]
     rect m3 [lindex $cg 2] [expr {$fy + 0.6}] [lindex $cout 0] [expr {[lindex $cg 3] - 0.6}]
-    rect m3 $cx1 [expr {$cy2 - 0.6}] $cx2 [expr {$fy + 0.6}]
+    rect m3 [lindex $cdec 2] [expr {$fy + 0.6}] [lindex $ccas 0] [expr {$fy + [last_rows $cdec_units] * $pitch - 1.8}]
 
-    # Join the plates to the channels
+    # Join the plates to the channels. VCAS runs from CCAS's bus under CDEC's to its track.
     bus_to left G $cg $fy
     bus_to riser VOUT $cout $fy
     bus_to right GATE $cdec $fy
+    foot_to right VCAS [lindex $ccas 4] $fy [expr {$fy - 2.5}]
     sheet_to left GND $fy
     sheet_to right VIN $fy
 
