@@ -36,38 +36,55 @@ oriented ISR design, section 3.1.
 
 ## Results
 
-Every figure below is from the schematic netlists (the regulator's
-configuration does not simulate the drawn core yet), in the whole `signoff run signoff/alphashunt.toml` of this revision (signoff
-1.6c, run by CI over the corners tt, ss_cold and ff_hot). Each is the worst
-value over the corners and conditions of its row.
+The figures below come from two runs of this revision with signoff 1.6c,
+which CI repeats on every landing. The regulator's rows are from `signoff run
+signoff/alphashunt.toml` over the five corners (tt, ss_cold, ff_hot,
+ss_cold_5v5, ff_hot_3v0). That configuration still simulates the core's
+schematic, with estimated wire loads on the divider and the start-up. The
+core's own row is from `signoff run signoff/alphashunt_core.toml`, on the
+drawn and extracted core. Each figure is the worst over the corners and
+conditions of its row.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Edge rejection at the supply pin, 1 MHz train, tt (main_tt) | at least 20 dB | 37.1 dB | tt | schematic |
-| Edge rejection at the supply pin, every corner (main) | at least 20 dB | 32.8 dB | ff_hot | schematic |
+| Edge rejection at the supply pin, 1 MHz train, tt (main_tt) | at least 20 dB | 36.3 dB | tt | schematic |
+| Edge rejection at the supply pin, every corner (main) | at least 20 dB | 31.3 dB | ff_hot_3v0 | schematic |
 | Output over 0 to 5 mA and 3.0 V to 5.5 V | 1.728 V to 1.872 V | 1.7997 V to 1.8001 V | ff_hot, ss_cold | schematic |
-| Output, 3 sigma of 30 mismatch samples | 1.728 V to 1.872 V | 1.7853 V to 1.8154 V | ff_hot, ss_cold | schematic |
-| Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB | 31.9 dB | ss_cold, 200 pF | schematic |
-| Emission, 1 MHz to 100 MHz | at most -20 dB | -24.7 dB | ss_cold, 5 mA | schematic |
-| Voltage loop phase margin | at least 45 deg | 64.7 deg | ff_hot, 0.1 mA, 200 pF | schematic |
-| Current loop phase margin | at least 60 deg | 84.0 deg | ff_hot, 5 mA | schematic |
-| Current loop crossover | at most 100 kHz | 69.8 kHz | ff_hot, 5 mA | schematic |
-| 150 uA load step, 2 ns edges | at most 150 mV | 52 mV | ff_hot, 0 mA | schematic |
+| Output, 3 sigma of 30 mismatch samples | 1.728 V to 1.872 V | 1.7861 V to 1.8124 V | ff_hot, ss_cold | schematic |
+| Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB | 38.7 dB | ff_hot_3v0 | schematic |
+| Supply rejection, drawn core | at least 30 dB | 38.6 dB | ff_hot_3v0 | extracted |
+| Emission, 1 MHz to 100 MHz | at most -20 dB | -30.3 dB | ff_hot_3v0, 5 mA, 200 pF | schematic |
+| Voltage loop phase margin | at least 45 deg | 64.4 deg | tt, 0.1 mA, 200 pF | schematic |
+| Current loop phase margin | at least 60 deg | 65.9 deg | ff_hot, 5 mA | schematic |
+| Current loop crossover | at most 100 kHz | 77.8 kHz | ff_hot, 5 mA | schematic |
+| 150 uA load step, 2 ns edges | at most 150 mV | 53 mV | ff_hot, 0 mA | schematic |
 | Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.0001 % | ss_cold | schematic |
-| Input current at zero load | at most 700 uA | 329 uA | tt | schematic |
-| Output peak at start-up (own row) | at most 1.95 V | 1.837 V | tt, 5 mA, 200 pF | schematic |
+| Input current at zero load | at most 700 uA | 332 uA | tt | schematic |
+| Output peak at start-up (own row) | at most 1.95 V | 1.840 V | tt, 5 mA, 200 pF | schematic |
 | Output at the end of start-up (own row) | at least 1.728 V | 1.7997 V | ff_hot | schematic |
-| Voltage loop gain at 1 Hz (own row) | at least 40 dB | 61.6 dB | ss_cold | schematic |
-| Least shunt current on the load ramp (own row) | at least 50 uA | 51.4 uA | ss_cold | schematic |
+| Voltage loop gain at 1 Hz (own row) | at least 40 dB | 61.9 dB | ss_cold | schematic |
+| Least shunt current on the load ramp (own row) | at least 50 uA | 52.7 uA | ss_cold | schematic |
 | Output deviation on the load ramp (own row) | at most 150 mV | 61 mV | ff_hot | schematic |
+| Load step, mean plus 3 sigma of 30 samples (own row) | at most 150 mV | 41 mV | ss_cold | schematic |
+| Ramp deviation, mean plus 3 sigma of 30 samples (own row) | at most 150 mV | 74 mV | ss_cold | schematic |
+| Least shunt current on the ramp, mean less 3 sigma of 30 samples (own row) | at least 50 uA | 37.9 uA, open | ss_cold, 0 pF | schematic |
+| Engaged gate clamp's phase margin (own row) | at least 45 deg | 54.3 deg | ff_hot | schematic |
+| Source output admittance at 1 MHz, 1.35 and 5.35 mA (own row) | at most 30 uS | 58.0 uS, open | ff_hot_3v0, 5.35 mA | schematic |
+| Supply step 3.0 V to 5.5 V and back, 1 us edges (own row) | at most 79 mV | 13 mV | ff_hot_3v0, 5 mA | schematic |
+| Output peak, VREF 60 us late, VREF lost, IREF lost (own rows) | at most 1.95 V | 1.841 V | ff_hot_3v0, IREF lost | schematic |
+| Recovery once the reference returns (own rows) | at most 2 % | 0.019 % | ff_hot, VREF late | schematic |
+| Vsd margin of M1 and of M1C (own rows) | at least 0 V | 0.110 V and 0.209 V | ff_hot_3v0 | schematic |
 | Margin of the 1.8 V devices against 1.95 V (own row) | at least 0 V | 0.150 V | ss_cold | schematic |
 | Margin of the 5 V devices against 5.5 V (own row) | at least 0 V | 0.7 mV | ff_hot | schematic |
 
-The model row (model against transistors at 1 MHz) is not measured, because
-the model is not built yet, and it stands on the list of open items. The two
-stretch rows are missed and gate nothing: rejection is 31.9 dB against 40 dB,
-and emission is -24.7 dB against -26 dB, both at ss_cold. The run ends
-SIGNOFF OPEN, because the model row is open.
+Three rows are open and stand in `signoff/pending` with their figures. The
+model row is not measured, because the model is not built yet. The source's
+output admittance misses at the 3.0 V corners, and the least shunt current on
+the ramp misses under mismatch. The design notes record the attempts made on
+both. The stretch row for emission (-26 dB) is met, and the one for
+rejection (40 dB) is missed at 38.7 dB. Both configurations end SIGNOFF OPEN.
+The crossings of process, passives and supply that the corners leave out are
+in doc/crossings.rst, where every case meets its limit.
 
 ## Running it
 
@@ -105,15 +122,15 @@ corners) takes about a minute on two cores. `make layout-png` draws
 
 ![Core layout](doc/layout.png)
 
-The capacitors fill the upper part: CG, the output capacitor and CDEC side by
-side, seven rows of 30 um by 30 um units. Their bottom plates are merged into a
-ground sheet and a VIN sheet. The transistors lie below them: the OTA with the
-sense diodes and M2 at the left, then TA1, then M1 under M1C in a substrate ring
-of their own, and CCAS at the right. Each group is a stack of bands of
-generated devices, each device in its own guard ring. Source and drain stripes
-rise on met1 to met2 bars above a band and gate contacts fall to bars below it.
-The bars end on met3 tracks in a channel beside the group, and met4 lanes join
-the channels.
+The capacitors fill the upper part: CG, the output capacitor, CDEC and CCAS
+side by side in rows of 30 um by 30 um units. Their bottom plates are merged
+into a ground sheet and a VIN sheet. The transistors lie below them: the OTA
+with the sense diodes and M2 at the left, then TA1 with its input filter, then
+M1 and M1C in two rows inside a substrate ring of their own. Each group is a
+stack of bands of generated devices, each device in its own guard ring. Source
+and drain stripes rise on met1 to met2 bars above a band and gate contacts fall
+to bars below it. The bars end on met3 tracks in a channel beside the group,
+and met4 lanes join the channels.
 
 | Matched devices | Arrangement |
 |---|---|
@@ -131,15 +148,13 @@ Results of `signoff run signoff/alphashunt_core.toml`:
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS | match, 14 ports |
-| Area | 129,720 um2 (428.6 um by 302.7 um) |
-| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 33.2 dB at ff_hot_3v0, 200 pF (limit 30 dB) |
+| Area | 160,220 um2, over the 0.12 mm2 budget, because CDEC, CCAS and TA1's filter capacitor take 45 MIM units since the cascode |
+| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 38.6 dB at ff_hot_3v0 (limit 30 dB) |
+| Planted layout fault (CDEC's and CCAS's bottom plates on ground) | caught by LVS |
 
-The fingers drawn differ from the schematic's nf for XM1, XM1C, XMIA, XMIB,
-XMDA, XMDB, XMSN, XMMN, XMPM, XMPO, XMPMC, XMPOC, XMIP, XMIN, XMCP, XMCM, XMCA,
-XMCB, XMCM1 and XMCM2. LVS merges parallel
-fingers and compares total widths, so both views match, but the schematic's
-junction areas follow its own nf. The dummy fingers, whose three terminals share
-one net, are dropped by LVS and kept in the extracted netlist.
+The schematic's nf and junction areas follow the fingers drawn. The dummy
+fingers, whose three terminals share one net, are dropped by LVS and kept in
+the extracted netlist.
 
 ## Tools
 
