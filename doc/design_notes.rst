@@ -142,9 +142,10 @@ at 1 MHz. Three attempts were made against the own row of 30 uS at 5.35 mA.
    one end of the window or the other.
 
 At 1 kHz Y1 is still 24 uS at ff_hot_3v0, because at 3.0 V the cascode has
-less than 0.5 V across it. The design keeps attempt 3 and the row stays open
-with 58.1 uS. A regulated cascode, whose amplifier holds MID and drives VCAS
-with a low impedance, would remove both terms. None of the locked rows needs
+less than 0.5 V across it. The design keeps attempt 3, and the row stays open
+with 58.0 uS once the fingers follow the drawn core. A regulated cascode,
+whose amplifier holds MID and drives VCAS with a low impedance, would remove
+both terms. None of the locked rows needs
 the lower figure, since rejection and emission now clear their limits by
 8.6 dB and 10.4 dB.
 
