@@ -148,6 +148,72 @@ test source-zero {a vdsat of zero is refused} -body {
     margins overstress_source_zero.log
 } -returnCodes error -result {device m.xdut.x1.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5 has vdsat 0 V, which is no saturation voltage}
 
+# Take the Vsd margins from a flat extracted netlist, where the pair is drawn in fingers
+
+proc extracted {name {scope xdut} {netlist overstress_extracted.spice}} {
+    set devices [measure::overstress_devices [read_file [file join $::cases $name]] $scope]
+    set result {}
+    dict for {label fields} [measure::source_margins $devices $scope [read_file [file join $::cases $netlist]]] {
+        lappend result $label [dict get $fields name] [dict get $fields fingers] [format %.6g [dict get $fields margin]]
+    }
+    return $result
+}
+
+test extracted-known {the fingers on MID are found by their nets, and a finger with drain and source exchanged counts its Vsd from the pair's own side} -body {
+    extracted overstress_extracted.log
+} -result {m1 xdut.x1.x1 2 0.13 m1c xdut.x1.x3 2 0.97}
+
+test extracted-report {the figures and the plain lines name the least finger} -body {
+    set devices [measure::overstress_devices [read_file [file join $cases overstress_extracted.log]] xdut]
+    set netlist [read_file [file join $cases overstress_extracted.spice]]
+    join [measure::source_report [measure::source_margins $devices xdut $netlist]] \n
+} -result {vsd_margin_m1 = 0.13
+vsd_margin_m1c = 0.97
+M1 xdut.x1.x1 (least of 2 fingers): Vsd 0.55 V, vdsat 0.42 V
+M1C xdut.x1.x3 (least of 2 fingers): Vsd 1.22 V, vdsat 0.25 V
+least Vsd margin: M1, 0.13 V}
+
+test extracted-reversed {a finger whose Vsd is reversed gives a negative margin, so the sign is never dropped} -body {
+    set text [read_file [file join $cases overstress_extracted.log]]
+    set text [string map {"vds                 0.57" "vds                -0.20"} $text]
+    set devices [measure::overstress_devices $text xdut]
+    set netlist [read_file [file join $cases overstress_extracted.spice]]
+    set margins [measure::source_margins $devices xdut $netlist]
+    list [dict get $margins m1 name] [format %.6g [dict get $margins m1 margin]]
+} -result {xdut.x1.x0 -0.62}
+
+test extracted-names-first {a listing with xm1 and xm1c is judged by the names, whatever the netlist holds} -body {
+    set devices [measure::overstress_devices [read_file [file join $cases overstress_source.log]] xdut]
+    set netlist [read_file [file join $cases overstress_extracted.spice]]
+    set result {}
+    dict for {label fields} [measure::source_margins $devices xdut $netlist] {
+        lappend result $label [dict get $fields name] [dict get $fields fingers] [format %.6g [dict get $fields margin]]
+    }
+    set result
+} -result {m1 xdut.x1.x1.xm1 1 0.15 m1c xdut.x1.x1.xm1c 1 0.98}
+
+test extracted-parent {an instance that lacks one of the subcircuit's MOSFETs does not hold its fingers} -body {
+    set text [read_file [file join $cases overstress_extracted.log]]
+    regsub {m\.xdut\.x1\.x4\.[^\n]*\n(?:[^m][^\n]*\n)+} $text {} text
+    set devices [measure::overstress_devices $text xdut]
+    measure::source_margins $devices xdut [read_file [file join $cases overstress_extracted.spice]]
+} -returnCodes error -result {no instance inside xdut holds the fingers on the source cell's net mid}
+
+test extracted-twice {two instances of the extracted core are refused} -body {
+    extracted overstress_extracted_twice.log
+} -returnCodes error -result {more than one instance inside xdut holds fingers on mid: xdut.x1.x1_mid, xdut.x7.x1_mid}
+
+test extracted-one-kind {fingers on MID with no cascode among them are refused} -body {
+    set netlist [string map {x1_vcas x1_bias} [read_file [file join $cases overstress_extracted.spice]]]
+    set devices [measure::overstress_devices [read_file [file join $cases overstress_extracted.log]] xdut]
+    measure::source_margins $devices xdut $netlist
+} -returnCodes error -result {the fingers on x1_mid in alphashunt_core are not both a pass device and a cascode}
+
+test extracted-none {a netlist with no fingers on MID leaves the names to be missed} -body {
+    set devices [measure::overstress_devices [read_file [file join $cases overstress_extracted.log]] xdut]
+    measure::source_margins $devices xdut [string map {x1_mid x1_node} [read_file [file join $cases overstress_extracted.spice]]]
+} -returnCodes error -result {no device xm1 lies inside xdut}
+
 # Run the program
 
 proc refused {args} {
@@ -259,6 +325,43 @@ test program-kit-source {on the kit the source pair's Vsd is the one its sources
 } -cleanup {
     clear_environment
 } -result {0 1 1 1 1 1 1 1}
+
+test program-kit-extracted {on the kit a flat netlist's source pair in fingers, one of each with drain and source exchanged, gives the same margins as the named pair} -setup {
+    set header [write_file [file join $scratch models header.spice] \
+        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"]
+    set flat [write_file [file join $scratch models flat.spice] {* two devices, both off, and the source pair in fingers, flat as an extraction writes it
+.subckt pair a high vss
+x1 a vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+x2 high vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1
+x3 xs_mid gate high high sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
+x4 high gate xs_mid high sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
+x5 out xs_vcas xs_mid xs_mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
+x6 xs_mid xs_vcas out xs_mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
+vgate gate vss 1.8
+vcascode xs_vcas vss 1.6
+vmid xs_mid vss 2.6
+vout out vss 1.8
+.ends
+}]
+    signoff_environment [file join $scratch kit_extracted] $header $flat
+} -body {
+    set here [pwd]
+    cd $scratch
+    lassign [run_tool overstress.tcl bench/circuit.cir] status output messages
+    set named [file join $scratch kit_named]
+    signoff_environment $named $header $netlist
+    lassign [run_tool overstress.tcl bench/circuit.cir] named_status named_output named_messages
+    cd $here
+    set figures [figures $output]
+    set named_figures [figures $named_output]
+    list $status $named_status [within [dict get $figures vsd_margin_m1] [dict get $named_figures vsd_margin_m1] 1e-6] \
+        [within [dict get $figures vsd_margin_m1c] [dict get $named_figures vsd_margin_m1c] 1e-6] \
+        [regexp -line {^M1 xdut\.x[34] \(least of 2 fingers\): Vsd (\S+) V} $output -> vsd_m1] \
+        [regexp -line {^M1C xdut\.x[56] \(least of 2 fingers\): Vsd (\S+) V} $output -> vsd_m1c] \
+        [within $vsd_m1 0.7 2e-3] [within $vsd_m1c 0.8 2e-3]
+} -cleanup {
+    clear_environment
+} -result {0 0 1 1 1 1 1 1}
 
 test program-no-source {a run on the kit without the source pair prints no figure} -setup {
     set header [write_file [file join $scratch models header.spice] \

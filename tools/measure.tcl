@@ -18,6 +18,11 @@ namespace eval measure {
     # Name the source cell's pass device and cascode by their instances
     variable source_pair {m1 xm1 m1c xm1c}
 
+    # A flat extracted netlist keeps neither name. There the pair is every finger with a drain or
+    # source on the source cell's inner net MID, and the cascode's fingers have the gate on VCAS.
+    variable source_mid mid
+    variable source_vcas vcas
+
     # Mark the device table in the overstress listing
     variable table_begin overstress_table_begin
     variable table_end overstress_table_end
@@ -583,17 +588,117 @@ proc measure::overstress_report {worst} {
     return $lines
 }
 
-# Find the source cell's pass device and cascode, as the one instance that holds both
-proc measure::source_devices {devices {scope ""}} {
+# Read the kit MOSFETs of each subcircuit in a netlist, by instance: drain, gate, source and model
+proc measure::netlist_mosfets {text} {
+    variable kit_class
+
+    # Join continuation lines
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set cells {}
+    set cell ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set cells $cell {}
+            continue
+        }
+        if {$first eq ".ends"} {
+            set cell ""
+            continue
+        }
+        if {$cell eq "" || [string index $first 0] ne "x"} {
+            continue
+        }
+
+        # The nets run up to the subcircuit's name, the last word before the first parameter
+        set end [lsearch -glob $words *=*]
+        if {$end < 0} {
+            set end [llength $words]
+        }
+        set model [lindex $words $end-1]
+        if {![regexp {^sky130_fd_pr__(\w+)$} $model -> kit] || ![dict exists $kit_class $kit]} {
+            continue
+        }
+        set nets [lrange $words 1 $end-2]
+        if {[llength $nets] != 4} {
+            fail "$first in $cell is a $kit with [llength $nets] nets"
+        }
+        lassign $nets drain gate source
+        dict set cells $cell $first [dict create drain $drain gate $gate source $source model $kit]
+    }
+    return $cells
+}
+
+# Find the source pair's fingers in the subcircuits of a flat netlist by the nets that join them.
+# Gives {cell {prefix {m1 fingers m1c fingers}}}, where fingers is {leaf sign ...} and the sign
+# turns the finger's listed vds into the Vsd that the pair is meant to have.
+proc measure::netlist_source_fingers {mosfets} {
+    variable source_mid
+    variable source_vcas
+    set found {}
+    dict for {cell devices} $mosfets {
+        dict for {leaf fields} $devices {
+            dict with fields {}
+            if {$drain eq $source} {
+                continue
+            }
+            set prefix ""
+            if {[regexp "^(.*_)?$source_mid\$" $drain -> prefix]} {
+                set side drain
+            } elseif {[regexp "^(.*_)?$source_mid\$" $source -> prefix]} {
+                set side source
+            } else {
+                continue
+            }
+
+            # M1's drain and M1C's source are meant to be on MID
+            if {$gate eq "$prefix$source_vcas"} {
+                set label m1c
+                set sign [expr {$side eq "source" ? 1 : -1}]
+            } else {
+                set label m1
+                set sign [expr {$side eq "drain" ? 1 : -1}]
+            }
+            set list [expr {[dict exists $found $cell $prefix $label] ? [dict get $found $cell $prefix $label] : {}}]
+            dict set found $cell $prefix $label [concat $list [list $leaf $sign]]
+        }
+    }
+    return $found
+}
+
+# Find the source cell's pass device and cascode, as the one instance that holds both. Gives
+# {m1 {instance sign ...} m1c {instance sign ...}}, one instance each unless the pair is found by
+# its fingers in the netlist text.
+proc measure::source_devices {devices {scope ""} {netlist ""}} {
     variable source_pair
     set where [expr {$scope eq "" ? "in the circuit" : "inside $scope"}]
     lassign [dict values $source_pair] first second
 
     # Index the devices by leaf name and parent instance
     set found {}
+    set children {}
     dict for {instance fields} $devices {
         set path [split [string tolower [device_name $instance]] .]
-        dict set found [lindex $path end] [join [lrange $path 0 end-1] .] $instance
+        set parent [join [lrange $path 0 end-1] .]
+        dict set found [lindex $path end] $parent $instance
+        dict set children $parent [lindex $path end] $instance
+    }
+    if {![dict exists $found $first] && ![dict exists $found $second] && $netlist ne ""} {
+        set mosfets [netlist_mosfets $netlist]
+        set fingers [netlist_source_fingers $mosfets]
+        if {[dict size $fingers] > 0} {
+            return [source_fingers $fingers $mosfets $children $where]
+        }
     }
     foreach leaf [list $first $second] {
         if {![dict exists $found $leaf]} {
@@ -618,28 +723,77 @@ proc measure::source_devices {devices {scope ""}} {
     set parent [lindex $parents 0]
     set pair {}
     dict for {label leaf} $source_pair {
-        dict set pair $label [dict get $found $leaf $parent]
+        dict set pair $label [list [dict get $found $leaf $parent] 1]
     }
     return $pair
 }
 
-# Give the Vsd margin of the source pair, its drain voltage less its saturation voltage
-proc measure::source_margins {devices {scope ""}} {
-    set margins {}
-    dict for {label instance} [source_devices $devices $scope] {
-        set fields [dict get $devices $instance]
-        if {![dict exists $fields vdsat]} {
-            fail "device $instance has no vdsat in the device table"
+# Place the fingers of a flat netlist's source pair in the one instance whose MOSFETs are exactly
+# those of the subcircuit that holds them
+proc measure::source_fingers {fingers mosfets children where} {
+    variable source_mid
+    set matches {}
+    dict for {cell prefixes} $fingers {
+        dict for {prefix pair} $prefixes {
+            if {![dict exists $pair m1] || ![dict exists $pair m1c]} {
+                fail "the fingers on $prefix$source_mid in $cell are not both a pass device and a cascode"
+            }
         }
-        set vdsat [dict get $fields vdsat]
-        if {$vdsat <= 0} {
-            fail "device $instance has vdsat [format %g $vdsat] V, which is no saturation voltage"
+        set leaves [lsort [dict keys [dict get $mosfets $cell]]]
+        dict for {parent held} $children {
+            if {[lsort [dict keys $held]] eq $leaves} {
+                dict for {prefix pair} $prefixes {
+                    lappend matches [list $parent $prefix $pair]
+                }
+            }
         }
+    }
+    if {[llength $matches] == 0} {
+        fail "no instance $where holds the fingers on the source cell's net $source_mid"
+    }
+    if {[llength $matches] > 1} {
+        set names [lmap match $matches {format %s.%s%s {*}[lrange $match 0 1] $source_mid}]
+        fail "more than one instance $where holds fingers on $source_mid: [join [lsort $names] {, }]"
+    }
 
-        # Take vds as listed, because show gives it in the device's own polarity, so for a PMOS it is Vsd
-        set vds [dict get $fields vds]
-        dict set margins $label [dict create name [device_name $instance] \
-            vsd $vds vdsat $vdsat margin [expr {$vds - $vdsat}]]
+    lassign [lindex $matches 0] parent prefix pair
+    set result {}
+    foreach label {m1 m1c} {
+        set instances {}
+        foreach {leaf sign} [dict get $pair $label] {
+            lappend instances [dict get $children $parent $leaf] $sign
+        }
+        dict set result $label $instances
+    }
+    return $result
+}
+
+# Give the Vsd margin of the source pair, its drain voltage less its saturation voltage, and of
+# a pair drawn in fingers the least over them
+proc measure::source_margins {devices {scope ""} {netlist ""}} {
+    set margins {}
+    dict for {label instances} [source_devices $devices $scope $netlist] {
+        set least ""
+        foreach {instance sign} $instances {
+            set fields [dict get $devices $instance]
+            if {![dict exists $fields vdsat]} {
+                fail "device $instance has no vdsat in the device table"
+            }
+            set vdsat [dict get $fields vdsat]
+            if {$vdsat <= 0} {
+                fail "device $instance has vdsat [format %g $vdsat] V, which is no saturation voltage"
+            }
+
+            # Show gives vds in the device's own polarity, so for a PMOS it is Vsd. A finger
+            # extracted with drain and source exchanged lists it negative.
+            set vsd [expr {$sign * [dict get $fields vds]}]
+            set margin [expr {$vsd - $vdsat}]
+            if {$least eq "" || $margin < [dict get $least margin]} {
+                set least [dict create name [device_name $instance] vsd $vsd vdsat $vdsat margin $margin]
+            }
+        }
+        dict set least fingers [expr {[llength $instances] / 2}]
+        dict set margins $label $least
     }
     return $margins
 }
@@ -652,8 +806,10 @@ proc measure::source_report {margins} {
     }
     set least ""
     dict for {label fields} $margins {
-        lappend lines [format "%s %s: Vsd %.6g V, vdsat %.6g V" [string toupper $label] \
-            [dict get $fields name] [dict get $fields vsd] [dict get $fields vdsat]]
+        set fingers [dict get $fields fingers]
+        lappend lines [format "%s %s%s: Vsd %.6g V, vdsat %.6g V" [string toupper $label] \
+            [dict get $fields name] [expr {$fingers > 1 ? " (least of $fingers fingers)" : ""}] \
+            [dict get $fields vsd] [dict get $fields vdsat]]
         if {$least eq "" || [dict get $fields margin] < [dict get $margins $least margin]} {
             set least $label
         }

@@ -9,6 +9,7 @@ measure::main overstress {
         measure::fail "usage: tclsh tools/overstress.tcl CIRCUIT ?INSTANCE?\
             (prints margin_1v8 and margin_5v over the devices inside INSTANCE, or over all,\
             and vsd_margin_m1 and vsd_margin_m1c of the source cell's xm1 and xm1c there,\
+            or of their fingers on the source cell's nets in a flat extracted netlist,\
             with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set)"
     }
     set scope [lindex $argv 1]
@@ -84,7 +85,9 @@ measure::main overstress {
     if {[catch {
         set devices [measure::overstress_devices $listing $scope]
         set worst [measure::overstress_worst $devices]
-        set margins [measure::source_margins $devices $scope]
+        set channel [open $netlist r]
+        set margins [measure::source_margins $devices $scope [read $channel]]
+        close $channel
     } reason]} {
         measure::fail "$reason (see $log)"
     }
