@@ -749,8 +749,9 @@ if {[catch {
     set top(left) [shunt_band [expr {$x + 1.0}] [expr {$y + 0.5}]]
     set x_gm [expr {$xmax + 3.0}]
 
-    # Draw TA1 with its channel just past its widest bands, the PMOS mirror rows
-    set gm_nets {{GND 1.0} {VIN 1.0} {VOUT 0.6} {GATE 1.0} pbias bias_low tail_a tail_b drain_a
+    # Draw TA1 with its channel just past its widest bands, the PMOS mirror rows. VIN's track lies
+    # between VOUT's and GATE's, because a few fF from VOUT to GATE add several uS to Y1.
+    set gm_nets {{GND 1.0} {VOUT 0.6} {VIN 1.0} {GATE 1.0} pbias bias_low tail_a tail_b drain_a
         drain_b SENSEGM sense_filtered REF sink_a sink_b mirror mirror_low source_low}
     set x [channel gm [expr {$x_gm + $ta1_width + 0.5}] $gm_nets]
     puts "drawing TA1"
