@@ -1,5 +1,4 @@
 * alphashunt supply current over load current
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

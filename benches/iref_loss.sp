@@ -1,5 +1,4 @@
 * alphashunt reference current lost and returning under load
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

@@ -1,5 +1,4 @@
 * alphashunt load removed while the reference current is lost
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

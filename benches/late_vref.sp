@@ -1,5 +1,4 @@
 * alphashunt reference arriving late after the supply ramp
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

@@ -1,5 +1,4 @@
 * alphashunt supply step between 3.0 V and 5.5 V
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

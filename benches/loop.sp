@@ -1,5 +1,4 @@
 * alphashunt loop gains by double injection
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

@@ -1,5 +1,4 @@
 * alphashunt load edges at the supply pin
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 .param iload=4.85m

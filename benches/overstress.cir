@@ -1,5 +1,4 @@
 * alphashunt operating point for the overstress check
-.include cells/alphashunt_core.spice
 .include cells/alphashunt.spice
 .include benches/frontend.inc
 

@@ -1,5 +1,4 @@
 * alphashunt supply rejection
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include ../cells/divider.spice
 .include ../cells/startup.spice

@@ -1,5 +1,4 @@
 * alphashunt full-range load ramp with a step on it
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 .param iload=0

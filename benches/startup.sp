@@ -1,5 +1,4 @@
 * alphashunt start-up from a 10 us supply ramp
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

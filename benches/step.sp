@@ -1,5 +1,4 @@
 * alphashunt 150 uA load step
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 

@@ -1,5 +1,4 @@
 * alphashunt reference lost and returning
-.include ../cells/alphashunt_core.spice
 .include ../cells/alphashunt.spice
 .include frontend.inc
 
