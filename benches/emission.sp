@@ -1,6 +1,7 @@
 * alphashunt supply current over load current
 .include ../cells/alphashunt.spice
 .include frontend.inc
+.include operating.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
 

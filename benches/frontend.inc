@@ -1,10 +1,6 @@
 * Testbench front end
 .param vdd=3.6 iload=1m cload=0 supplystart=1
 
-* Start the operating point from the regulated rail. Signoff's HSPICE mode solves it from a cold
-* start, and on the extracted core that can fall back to a transient op with the rail at 0 V.
-.nodeset v(VOUT)=1.8
-
 * supply through pin and bond wire
 VSUP vsupply 0 dc {vdd} pwl(0 {vdd*supplystart} 10u {vdd})
 RPIN vsupply vbond 2

@@ -1,6 +1,7 @@
 * alphashunt load removed while the reference current is lost
 .include ../cells/alphashunt.spice
 .include frontend.inc
+.include operating.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
 

@@ -1,6 +1,7 @@
 * alphashunt supply step between 3.0 V and 5.5 V
 .include ../cells/alphashunt.spice
 .include frontend.inc
+.include operating.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
 

@@ -6,6 +6,7 @@
 XCORE VIN VOUT VREF FBOTA IREF GATE G G SENSE SENSEGM REF VB 0 0 alphashunt_core
 XDIVIDER VOUT FBDIVIDER 0 divider
 XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
+.nodeset v(VOUT)=1.8 v(GATE)={vdd-1.6} v(xstartup.ok)=1.8 v(xstartup.en)=0.2 v(xstartup.x)=0
 XWIRES VIN VOUT FBOTA GATE SENSE REF VB 0 alphashunt_wires
 
 * voltage loop break, divider side JVY, OTA side JVX

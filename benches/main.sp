@@ -1,6 +1,7 @@
 * alphashunt load edges at the supply pin
 .include ../cells/alphashunt.spice
 .include frontend.inc
+.include operating.inc
 .param iload=4.85m
 
 XDUT VIN VOUT VREF IREF 0 alphashunt

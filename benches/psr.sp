@@ -3,6 +3,7 @@
 .include ../cells/divider.spice
 .include ../cells/startup.spice
 .include frontend.inc
+.include operating.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
 

@@ -8,6 +8,7 @@ XCORE VIN VOUT VREF FB IREF GATE G G SENSE SENSE REF VB SHUNTRETURN 0 alphashunt
 VSHUNT SHUNTRETURN 0 0
 XDIVIDER VOUT FB 0 divider
 XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
+.nodeset v(VOUT)=1.8 v(GATE)={vdd-1.6} v(xstartup.ok)=1.8 v(xstartup.en)=0.2 v(xstartup.x)=0
 XWIRES VIN VOUT FB GATE SENSE REF VB 0 alphashunt_wires
 
 * ramp sink, 0 to 5 mA in 200 us and back

@@ -1,6 +1,7 @@
 * alphashunt 150 uA load step
 .include ../cells/alphashunt.spice
 .include frontend.inc
+.include operating.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
 

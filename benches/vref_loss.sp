@@ -1,6 +1,7 @@
 * alphashunt reference lost and returning
 .include ../cells/alphashunt.spice
 .include frontend.inc
+.include operating.inc
 
 XDUT VIN VOUT VREF IREF 0 alphashunt
 
