@@ -175,3 +175,51 @@ replica sits at about 4 V, and impact ionization there adds about 2.4 uA of
 drain current to its 0.7 uA, which satisfies the 3 uA sink while M1 carries
 only 1 mA. The replica is now W/L 2.05/4, and every corner starts with 6.0 mA
 to 6.4 mA of peak input current.
+
+Operating points in signoff's HSPICE mode
+-----------------------------------------
+
+Signoff runs ngspice with ngbehavior=hsa, and in that mode a DC sweep solves
+every point from a cold start. On the extracted core, with about a thousand
+transistor fingers, a point took about 5 s at tt, and at ss_cold the source
+stepping failed at several points, so one run of the 51-point load sweep took
+over 12 minutes. The dc bench now starts the rail from the supply ramp, ramps
+the load from 0 to 5 mA at 10 uA/us and samples the rail at every 0.5 mA. It
+gives the 1.7996 V to 1.8001 V that the DC sweep gave on the schematic, in
+about 20 s a run.
+
+The cold-start operating point also failed in the line bench at tt with 3.0 V
+and 5 mA, and in the emission bench at ss_cold with 5 mA. ngspice then fell
+over to a transient op, which left the rail at 0.1 V in the line bench and did
+not finish within 15 minutes in the emission bench. A nodeset on VOUT alone
+was not enough. benches/operating.inc now sets VOUT to 1.8 V, GATE to VIN less
+1.6 V and the start-up's latch to its released state, and the loop and ramp
+benches do the same for the top level that they build. No run at the five
+corners falls over to a transient op with these nodesets.
+
+Source admittance after extraction
+----------------------------------
+
+The source bench now holds the rail of the whole extracted core, with TA1's
+input on REF and the OTA resting on its clamp, and reads Y1 at the supply pin
+less the pin current with M1 turned off. On the schematic it gives 30.4 uS at
+tt and 5.35 mA, against 30.3 uS from the source cell alone. At 3.0 V it reads
+more (63.1 uS at ff_hot_3v0 against 58.1 uS), because TA1's output stage is
+near the end of its range there and loads GATE. The first extracted layout
+gave 33.7 uS at tt, and about 1 uS of that came through 5.7 fF between VOUT's
+and GATE's tracks in TA1's channel. With VIN's track between them the
+extracted core gives 32.6 uS at tt, 48.2 uS at ss_cold and 73.0 uS at
+ff_hot_3v0, and the row stays open.
+
+Shunt current on the ramp after extraction
+------------------------------------------
+
+On the extracted core the least shunt current on the load ramp is 46.4 uA at
+ss_cold and 49.1 uA at tt, where the schematic gives 55.3 uA. The current loop
+of the extracted core crosses over about 8 % lower (61.4 kHz against 67.1 kHz
+at tt and 5 mA). The CDEC array alone adds 2.9 pF from GATE to VIN, about
+90 fF a unit beyond the units' own capacitance, which is 5 % of the gate node.
+Just before the step on the ramp the shunt then carries 199.7 uA instead of
+204.4 uA at tt, and the step takes it further below the clamp's level before
+the clamp catches it. The row is open. A higher clamp level or a faster current
+loop would restore it.
