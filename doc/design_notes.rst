@@ -181,12 +181,12 @@ Operating points in signoff's HSPICE mode
 
 Signoff runs ngspice with ngbehavior=hsa, and in that mode a DC sweep solves
 every point from a cold start. On the extracted core, with about a thousand
-transistor fingers, a point took about 5 s at tt, and at ss_cold the source
-stepping failed at several points, so one run of the 51-point load sweep took
-over 12 minutes. The dc bench now starts the rail from the supply ramp, ramps
-the load from 0 to 5 mA at 10 uA/us and samples the rail at every 0.5 mA. It
-gives the 1.7996 V to 1.8001 V that the DC sweep gave on the schematic, in
-about 20 s a run.
+transistor fingers, a point took about 5 s at tt, so the 51-point load sweep
+took 4 minutes. At ss_cold the source stepping failed at several points, and
+a sweep of 11 points was still running after 12 minutes. The dc bench now
+starts the rail from the supply ramp, ramps the load from 0 to 5 mA at
+10 uA/us and samples the rail at every 0.5 mA. It gives the 1.7996 V to
+1.8001 V that the DC sweep gave on the schematic, in about 20 s a run.
 
 The cold-start operating point also failed in the line bench at tt with 3.0 V
 and 5 mA, and in the emission bench at ss_cold with 5 mA. ngspice then fell
