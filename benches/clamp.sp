@@ -1,5 +1,5 @@
 * alphashunt gate clamp loop gain by double injection
-.include ../cells/alphashunt_core.spice
+.include ../cells/alphashunt.spice
 .include frontend.inc
 .param iload=0 sag=20m
 
