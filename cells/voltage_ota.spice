@@ -34,7 +34,7 @@ XMBM SINKREF MIRROR GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16
 * Copy M2 at 55 uA
 XMRS CLAMPMID NBIAS GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series, 0.5 uA
 XMRT CLAMPREF NBIAS CLAMPMID GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series, 0.5 uA
-XMRP CLAMPREF CLAMPREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ one finger narrowed to 7.5 um, so 0.5 uA here holds M2 near 55 uA once the clamp engages at ss -40 C
+XMRP CLAMPREF CLAMPREF VOUT VOUT sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger narrowed to 6 um, so 0.5 uA here holds M2 near 65 uA once the clamp engages at ss -40 C, which keeps the extracted ramp above 50 uA
 
 * Clamp G to the replica
 XMCT CLAMPTAIL PBIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ twelve units, 12 uA sets the clamp error near 10 mV
@@ -42,6 +42,6 @@ XMCA CLAMPDIODE GCLAMP CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 
 XMCB CLAMPGATE CLAMPREF CLAMPTAIL VOUT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 32/1 for low offset and low output conductance
 XMCM1 CLAMPDIODE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
 XMCM2 CLAMPGATE CLAMPDIODE GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ lvt holds CLAMPDIODE below CLAMPGATE and the clamp fails off at low VOUT
-XMCD CLAMPGATE CLAMPGATE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the pull-down, low impedance keeps the clamp loop single-pole
+XMCD CLAMPGATE CLAMPGATE GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two fingers of the pull-down, so 6:1 and a low impedance keep the clamp loop single-pole after extraction
 XMPD G CLAMPGATE GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=12 ad=3.48 as=3.48 pd=30.96 ps=30.96 $ 12:1 sinks the full OTA pull-up with CLAMPGATE below 0.7 V, standard Vt for low leakage
 .ends

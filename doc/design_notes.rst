@@ -256,9 +256,12 @@ every point from a cold start. On the extracted core, with about a thousand
 transistor fingers, a point took about 5 s at tt, so the 51-point load sweep
 took 4 minutes. At ss_cold the source stepping failed at several points, and
 a sweep of 11 points was still running after 12 minutes. The dc bench now
-starts the rail from the supply ramp, ramps the load from 0 to 5 mA at
-10 uA/us and samples the rail at every 0.5 mA. It gives the 1.7996 V to
-1.8001 V that the DC sweep gave on the schematic, in about 20 s a run.
+ramps the load from 0 to 5 mA at 10 uA/us and samples the rail at every
+0.5 mA. It gives the 1.7996 V to 1.8001 V that the DC sweep gave on the
+schematic. It first started the rail from the supply ramp, which took 27 s a
+run, and the 180 mismatch runs of the dc rows then took 84 CPU-minutes of the
+first whole run on the extracted core. It now starts from the operating point
+with the nodesets below, in about 10 s a run.
 
 The cold-start operating point also failed in the line bench at tt with 3.0 V
 and 5 mA, and in the emission bench at ss_cold with 5 mA. ngspice then fell
@@ -293,5 +296,31 @@ at tt and 5 mA). The CDEC array alone adds 2.9 pF from GATE to VIN, about
 90 fF a unit beyond the units' own capacitance, which is 5 % of the gate node.
 Just before the step on the ramp the shunt then carries 199.7 uA instead of
 204.4 uA at tt, and the step takes it further below the clamp's level before
-the clamp catches it. The row is open. A higher clamp level or a faster current
-loop would restore it.
+the clamp catches it. The clamp replica's finger is now 6 um wide (it was
+7.5 um), so the clamp holds M2 near 65 uA, and the extracted core gives
+52.5 uA at ss_cold and 64.5 uA at most over the five corners
+(``signoff sim signoff/alphashunt.toml ramp --samples 0``). The output
+deviation on the ramp under 30 mismatch samples at ss_cold grew to 120 mV,
+inside its 150 mV. This raised clamp is the fifth attempt on the mismatch row.
+Its mean less 3 sigma reads 35.9 uA at 0 pF on the extracted core
+(``signoff sim signoff/alphashunt.toml ramp --corner ss_cold --samples 30``),
+against 31.6 uA with the old clamp in the first whole extracted run, and the
+row stays open.
+
+Gate clamp's phase margin after extraction
+------------------------------------------
+
+The first whole run on the extracted core gave the engaged clamp 36.1 degrees
+of phase margin at ff_hot_3v0 and 39.1 degrees at tt, against 54.3 degrees and
+56.0 degrees on the schematic. Cancelling one extracted capacitor at a time in
+the tt deck showed that CLAMPGATE, the diode node of the pull-down mirror,
+carried the loss. The 30 fF between CLAMPDIODE and CLAMPGATE alone took
+10 degrees, and the 15 fF from CLAMPGATE to ground took 3 degrees. Both nets
+had long parallel met2 bars, because the clamp mirror, the pull-down and the
+clamp pair sat at the far ends of their bands from the channel. Those devices
+now sit next to the channel, which cut the coupling to 10 fF and gave
+44.8 degrees at tt. The pull-down's diode XMCD is now two fingers (6:1
+instead of 12:1), which lowers CLAMPGATE's impedance and the clamp's loop gain
+by about 3 dB. The extracted core then gives 53.6 degrees at ff_hot and
+ff_hot_3v0 and 56.3 degrees at tt, and the schematic 69.0 degrees at tt
+(``signoff sim signoff/alphashunt.toml clamp --corner CORNER``).

@@ -58,13 +58,13 @@ set sizes {
     voltage_ota XMBM    4     2    2
     voltage_ota XMRS    4     2    1
     voltage_ota XMRT    4     2    1
-    voltage_ota XMRP    7.5   0.5  1
+    voltage_ota XMRP    6     0.5  1
     voltage_ota XMCT    48    4    12
     voltage_ota XMCA    32    1    8
     voltage_ota XMCB    32    1    8
     voltage_ota XMCM1   8     2    2
     voltage_ota XMCM2   8     2    2
-    voltage_ota XMCD    1     0.5  1
+    voltage_ota XMCD    2     0.5  2
     voltage_ota XMPD    12    0.5  12
 }
 
@@ -582,14 +582,17 @@ proc ota_bands {x y more} {
     ]]
 
     # Draw the output sinks and cascodes, clamp mirror and pull-down, and the devices given
-    set pulldown [concat CLAMPGATE [alternate [lindex [finger $cell XMPD] 2] GND G]]
+    if {[lindex [finger $cell XMCD] 2] != 2} {
+        error "$cell: the clamp's diode is drawn as two fingers ahead of the pull-down"
+    }
+    set pulldown [concat GND CLAMPGATE [alternate [lindex [finger $cell XMPD] 2] GND G]]
     set fingers [expr {[llength $pulldown] - 1}]
     set y [band $x [expr {$y + 0.5}] [list \
+        [fet clamp_mirror nlvt {*}[shared $cell XMCM1 XMCM2] [clamp_mirror $cell] GND] \
+        [list pulldown nfet {*}[shared $cell XMCD XMPD] $fingers $pulldown [lrepeat $fingers CLAMPGATE] GND] \
         [list cascode_fb nfet {*}[shared $cell XMKP XMKM] 2 {SINKFB G SINKFB} {VCASN VCASN} GND] \
         [list cascode_ref nfet {*}[shared $cell XMKP XMKM] 2 {SINKREF MIRROR SINKREF} {VCASN VCASN} GND] \
         [fet mirror nfet {*}[shared $cell XMBP XMBM] [pairs GND {{SINKFB MIRROR} {SINKREF MIRROR}}] GND] \
-        [fet clamp_mirror nlvt {*}[shared $cell XMCM1 XMCM2] [clamp_mirror $cell] GND] \
-        [list pulldown nfet {*}[shared $cell XMCD XMPD] $fingers $pulldown [lrepeat $fingers CLAMPGATE] GND] \
         {*}$more \
     ]]
 
@@ -618,12 +621,12 @@ proc ota_bands {x y more} {
     set clamp [pairs CLAMPTAIL [abba [expr {[lindex [finger $cell XMCA] 2] / 2}] \
         {CLAMPDIODE GCLAMP} {CLAMPGATE CLAMPREF}]]
     set y [band $x [expr {$y + 0.5}] [list \
+        [fet clamp_pair plvt $cw $cl $clamp VOUT] \
+        [list clamp_replica pfet {*}[shared $cell XMRP] 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
         [fet clamp_tail plvt $tw $tl [pairs VOUT [lrepeat [expr {$tf / 2}] {CLAMPTAIL PBIAS}] 0] VOUT] \
         [list pbias_diode plvt {*}[shared $cell XMPB] 2 {PBIAS VOUT PBIAS} {PBIAS PBIAS} VOUT] \
         [list pbias_copies plvt {*}[shared $cell XMPN XMPV] 2 {NBIAS VOUT VCASN} {PBIAS PBIAS} VOUT] \
         [list vcasp_stack plvt {*}[shared $cell XMPP1 XMPP2] 2 {VOUT ~VCASPM VCASP} {VCASP VCASP} VOUT] \
-        [list clamp_replica pfet {*}[shared $cell XMRP] 1 {CLAMPREF VOUT} CLAMPREF VOUT] \
-        [fet clamp_pair plvt $cw $cl $clamp VOUT] \
     ]]
     return $y
 }
