@@ -13,5 +13,6 @@ let emission = db(i(VSUP)/i(VLOAD))
 meas ac emission_max_db max emission from=1e6 to=100e6
 meas ac emission_1mhz_db find emission at=1e6
 meas ac emission_10mhz_db find emission at=10e6
+wrdata emission.txt emission
 .endc
 .end

@@ -11,7 +11,7 @@ XDUT VIN VOUT VREF IREF 0 alphashunt
 .csparam linefirst = {linefirst}
 .csparam linesecond = {linesecond}
 
-.save v(VOUT)
+.save v(VIN) v(VOUT)
 .control
 set num_threads=1
 
@@ -25,5 +25,6 @@ meas tran vout_low min v(VOUT) from=20u to=140u
 meas tran vout_high max v(VOUT) from=20u to=140u
 let vout_deviation = max(vout_high - vout_before, vout_before - vout_low)
 print vout_deviation
+wrdata line.txt v(VIN) v(VOUT)
 .endc
 .end

@@ -15,5 +15,6 @@ let psr = -db(v(VOUT))
 meas ac psr_min_db min psr from=1 to=100e6
 meas ac psr_1mhz_db find psr at=1e6
 meas ac psr_dc_db find psr at=1
+wrdata psr.txt psr
 .endc
 .end

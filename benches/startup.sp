@@ -6,7 +6,7 @@ XDUT VIN VOUT VREF IREF 0 alphashunt
 
 * ramp the supply from zero
 .param supplystart=0
-.save v(VOUT) i(VSUP)
+.save v(VIN) v(VOUT) i(VSUP)
 .control
 tran 10n 300u 0 100n uic
 meas tran vout_final avg v(VOUT) from=290u to=300u
@@ -19,5 +19,6 @@ let settle_error_pct = 100 * max(vout_settle_high - vout_final, vout_final - vou
 let input_current = -supply_average
 let input_peak = -supply_lowest
 print settle_error_pct input_current input_peak
+wrdata startup.txt v(VIN) v(VOUT) i(VSUP)
 .endc
 .end

@@ -26,5 +26,6 @@ let deviation[2] = abs(vout_fall_low - vout_before)
 let deviation[3] = abs(vout_fall_high - vout_before)
 let vout_deviation = vecmax(deviation)
 print vout_deviation
+wrdata step.txt v(VOUT)
 .endc
 .end
