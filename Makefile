@@ -2,7 +2,7 @@
 CONFIG := signoff/alphashunt.toml
 CORNER ?= tt
 
-.PHONY: sim bench test signoff crossings lock layout layout-png clean
+.PHONY: sim bench test signoff crossings plots lock layout layout-png clean
 
 # Main job at one corner
 sim:
@@ -23,6 +23,10 @@ signoff:
 # Shortest benches at the crossings, outside CI; writes doc/crossings.rst
 crossings:
 	tclsh tools/crossings.tcl
+
+# Datasheet plots in doc/plots, drawn from a whole sign-off run
+plots:
+	tclsh tools/plots.tcl build/signoff/alphashunt/spec doc/plots
 
 lock:
 	signoff lock
