@@ -39,8 +39,11 @@ oriented ISR design, section 3.1.
 The figures below come from two runs of this revision with signoff 1.6c,
 which CI repeats on every landing. The regulator's rows are from `signoff run
 signoff/alphashunt.toml` over the five corners (tt, ss_cold, ff_hot,
-ss_cold_5v5, ff_hot_3v0). That configuration still simulates the core's
-schematic, with estimated wire loads on the divider and the start-up. The
+ss_cold_5v5, ff_hot_3v0). That configuration now simulates the core from its
+extracted layout (capacitance only) and the divider and the start-up from their
+schematics with estimated wire loads. The table below still gives the figures
+of the last run on the core's schematic, at 1a4dd77. The figures of the first
+run on the extracted core are in the design notes and in signoff/pending. The
 core's own row is from `signoff run signoff/alphashunt_core.toml`, on the
 drawn and extracted core. Each figure is the worst over the corners and
 conditions of its row.
@@ -99,9 +102,10 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
 `make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the regulator. CI (`bash .ci/run`)
 runs the tests, builds the layout and runs both configurations whole. On a
-clean clone of this revision it took 12 min 22 s on 8 cores, of which the
-regulator's 38 rows over five corners and mismatch took about 10 min and the
-core's DRC, LVS, extraction, psr and layout fault about 3 min.
+clean clone at 1fe2f53, with the regulator's rows on the extracted core, it
+took 18 min 8 s on 8 cores (167 passed, 0 failed), of which the regulator's
+38 rows over five corners and mismatch took about 16 min and the core's DRC,
+LVS, extraction, psr and layout fault about 2 min.
 `make crossings` runs the psr, emission, step and loop benches once at the
 crossings of process, passives and supply that the five corners leave out, and
 records the result in doc/crossings.rst. It is not part of CI, takes about two
