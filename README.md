@@ -36,58 +36,62 @@ oriented ISR design, section 3.1.
 
 ## Results
 
-The figures below come from two runs of this revision with signoff 1.6c,
-which CI repeats on every landing. The regulator's rows are from `signoff run
-signoff/alphashunt.toml` over the five corners (tt, ss_cold, ff_hot,
-ss_cold_5v5, ff_hot_3v0). That configuration now simulates the core from its
-extracted layout (capacitance only) and the divider and the start-up from their
-schematics with estimated wire loads. The table below still gives the figures
-of the last run on the core's schematic, at 1a4dd77. The figures of the first
-run on the extracted core are in the design notes and in signoff/pending. The
-core's own row is from `signoff run signoff/alphashunt_core.toml`, on the
-drawn and extracted core. Each figure is the worst over the corners and
-conditions of its row.
+The figures below come from CI's run of a6767b2 with signoff 1.6c (the same
+circuit and layout as 1fe2f53), which CI repeats on every landing. The
+regulator's rows are from `signoff run signoff/alphashunt.toml` over the five
+corners (tt, ss_cold, ff_hot, ss_cold_5v5, ff_hot_3v0). In that configuration
+the core (source, current_gm, shunt, voltage_ota and output_cap) is simulated
+from its extracted layout (capacitance only), and the divider and the start-up
+from their schematics with estimated wire loads. Signoff still labels such a
+row "on the schematic", because two of the three cells are schematics. The
+first line of each run's netlist (`* alphashunt_core, extracted by Magic`)
+shows that the core was extracted. The specification asks for the input
+current on the schematic, and here it too comes from the extracted core. The
+core's own row is from `signoff run signoff/alphashunt_core.toml`. Each figure is the worst over the corners
+and conditions of its row.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Edge rejection at the supply pin, 1 MHz train, tt (main_tt) | at least 20 dB | 36.3 dB | tt | schematic |
-| Edge rejection at the supply pin, every corner (main) | at least 20 dB | 31.3 dB | ff_hot_3v0 | schematic |
-| Output over 0 to 5 mA and 3.0 V to 5.5 V | 1.728 V to 1.872 V | 1.7997 V to 1.8001 V | ff_hot, ss_cold | schematic |
-| Output, 3 sigma of 30 mismatch samples | 1.728 V to 1.872 V | 1.7861 V to 1.8124 V | ff_hot, ss_cold | schematic |
-| Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB | 38.7 dB | ff_hot_3v0 | schematic |
-| Supply rejection, drawn core | at least 30 dB | 38.6 dB | ff_hot_3v0 | extracted |
-| Emission, 1 MHz to 100 MHz | at most -20 dB | -30.3 dB | ff_hot_3v0, 5 mA, 200 pF | schematic |
-| Voltage loop phase margin | at least 45 deg | 64.4 deg | tt, 0.1 mA, 200 pF | schematic |
-| Current loop phase margin | at least 60 deg | 65.9 deg | ff_hot, 5 mA | schematic |
-| Current loop crossover | at most 100 kHz | 77.8 kHz | ff_hot, 5 mA | schematic |
-| 150 uA load step, 2 ns edges | at most 150 mV | 53 mV | ff_hot, 0 mA | schematic |
-| Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.0001 % | ss_cold | schematic |
-| Input current at zero load | at most 700 uA | 332 uA | tt | schematic |
-| Output peak at start-up (own row) | at most 1.95 V | 1.840 V | tt, 5 mA, 200 pF | schematic |
-| Output at the end of start-up (own row) | at least 1.728 V | 1.7997 V | ff_hot | schematic |
-| Voltage loop gain at 1 Hz (own row) | at least 40 dB | 61.9 dB | ss_cold | schematic |
-| Least shunt current on the load ramp (own row) | at least 50 uA | 52.7 uA | ss_cold | schematic |
-| Output deviation on the load ramp (own row) | at most 150 mV | 61 mV | ff_hot | schematic |
-| Load step, mean plus 3 sigma of 30 samples (own row) | at most 150 mV | 41 mV | ss_cold | schematic |
-| Ramp deviation, mean plus 3 sigma of 30 samples (own row) | at most 150 mV | 74 mV | ss_cold | schematic |
-| Least shunt current on the ramp, mean less 3 sigma of 30 samples (own row) | at least 50 uA | 37.9 uA, open | ss_cold, 0 pF | schematic |
-| Engaged gate clamp's phase margin (own row) | at least 45 deg | 54.3 deg | ff_hot | schematic |
-| Source output admittance at 1 MHz, 1.35 and 5.35 mA (own row) | at most 30 uS | 58.0 uS, open | ff_hot_3v0, 5.35 mA | schematic |
-| Supply step 3.0 V to 5.5 V and back, 1 us edges (own row) | at most 79 mV | 13 mV | ff_hot_3v0, 5 mA | schematic |
-| Output peak, VREF 60 us late, VREF lost, IREF lost (own rows) | at most 1.95 V | 1.841 V | ff_hot_3v0, IREF lost | schematic |
-| Recovery once the reference returns (own rows) | at most 2 % | 0.019 % | ff_hot, VREF late | schematic |
-| Vsd margin of M1 and of M1C (own rows) | at least 0 V | 0.110 V and 0.209 V | ff_hot_3v0 | schematic |
-| Margin of the 1.8 V devices against 1.95 V (own row) | at least 0 V | 0.150 V | ss_cold | schematic |
-| Margin of the 5 V devices against 5.5 V (own row) | at least 0 V | 0.7 mV | ff_hot | schematic |
+| Edge rejection at the supply pin, 1 MHz train, tt (main_tt) | at least 20 dB | 37.4 dB | tt | extracted core |
+| Edge rejection at the supply pin, every corner (main) | at least 20 dB | 30.9 dB | ff_hot_3v0 | extracted core |
+| Output over 0 to 5 mA and 3.0 V to 5.5 V | 1.728 V to 1.872 V | 1.7996 V to 1.8001 V | ff_hot, ss_cold | extracted core |
+| Output, 3 sigma of 30 mismatch samples | 1.728 V to 1.872 V | 1.7848 V to 1.8170 V | ff_hot, ss_cold | extracted core |
+| Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB | 38.8 dB | ff_hot_3v0 | extracted core |
+| Supply rejection, drawn core's own configuration | at least 30 dB | 38.8 dB | ff_hot_3v0 | extracted core |
+| Emission, 1 MHz to 100 MHz | at most -20 dB | -29.8 dB | ff_hot_3v0, 5 mA, 200 pF | extracted core |
+| Voltage loop phase margin | at least 45 deg | 64.4 deg | tt, 0.1 mA, 200 pF | extracted core |
+| Current loop phase margin | at least 60 deg | 64.9 deg | ff_hot, 5 mA, 200 pF | extracted core |
+| Current loop crossover | at most 100 kHz | 70.6 kHz | ff_hot, 5 mA, 200 pF | extracted core |
+| 150 uA load step, 2 ns edges | at most 150 mV | 53 mV | ff_hot, 0 mA | extracted core |
+| Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.0002 % | ss_cold | extracted core |
+| Input current at zero load | at most 700 uA | 332 uA | tt | extracted core |
+| Model against transistors, rejection at 1 MHz | at most 3 dB | not measured, open | | model |
+| Output peak at start-up (own row) | at most 1.95 V | 1.836 V | tt, 5 mA, 200 pF | extracted core |
+| Output at the end of start-up (own row) | at least 1.728 V | 1.7997 V | ff_hot | extracted core |
+| Voltage loop gain at 1 Hz (own row) | at least 40 dB | 61.9 dB | ss_cold | extracted core |
+| Least shunt current on the load ramp (own row) | at least 50 uA | 52.5 uA | ss_cold | extracted core |
+| Output deviation on the load ramp (own row) | at most 150 mV | 64 mV | ff_hot | extracted core |
+| Load step, mean plus 3 sigma of 30 samples (own row) | at most 150 mV | 47 mV | ss_cold | extracted core |
+| Ramp deviation, mean plus 3 sigma of 30 samples (own row) | at most 150 mV | 120 mV | ss_cold | extracted core |
+| Least shunt current on the ramp, mean less 3 sigma of 30 samples (own row) | at least 50 uA | 35.9 uA, open | ss_cold, 0 pF | extracted core |
+| Engaged gate clamp's phase margin (own row) | at least 45 deg | 53.6 deg | ff_hot | extracted core |
+| Source output admittance at 1 MHz, 1.35 and 5.35 mA (own row) | at most 30 uS | 73.0 uS, open | ff_hot_3v0, 5.35 mA | extracted core |
+| Supply step 3.0 V to 5.5 V and back, 1 us edges (own row) | at most 79 mV | 27 mV | ff_hot, 5 mA | extracted core |
+| Output peak, VREF 60 us late, VREF lost, IREF lost (own rows) | at most 1.95 V | 1.839 V | ff_hot_3v0, IREF lost | extracted core |
+| Recovery once the reference returns (own rows) | at most 2 % | 0.019 % | ff_hot, VREF late | extracted core |
+| Vsd margin of M1 and of M1C (own rows) | at least 0 V | 0.108 V and 0.211 V | ff_hot_3v0 | extracted core |
+| Margin of the 1.8 V devices against 1.95 V (own row) | at least 0 V | 0.150 V | ss_cold | extracted core |
+| Margin of the 5 V devices against 5.5 V (own row) | at least 0 V | 0.7 mV | ff_hot | extracted core |
 
 Three rows are open and stand in `signoff/pending` with their figures. The
 model row is not measured, because the model is not built yet. The source's
 output admittance misses at the 3.0 V corners, and the least shunt current on
 the ramp misses under mismatch. The design notes record the attempts made on
 both. The stretch row for emission (-26 dB) is met, and the one for
-rejection (40 dB) is missed at 38.7 dB. Both configurations end SIGNOFF OPEN.
-The crossings of process, passives and supply that the corners leave out are
-in doc/crossings.rst, where every case meets its limit.
+rejection (40 dB) is missed at 38.8 dB. The regulator's configuration ends
+SIGNOFF OPEN and the core's configuration ends SIGNOFF PASS. The crossings
+of process, passives and supply that the corners leave out are in
+doc/crossings.rst, where every case meets its limit.
 
 ## Running it
 
@@ -102,9 +106,9 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
 `make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the regulator. CI (`bash .ci/run`)
 runs the tests, builds the layout and runs both configurations whole. On a
-clean clone at 1fe2f53, with the regulator's rows on the extracted core, it
-took 18 min 8 s on 8 cores (167 passed, 0 failed), of which the regulator's
-38 rows over five corners and mismatch took about 16 min and the core's DRC,
+clean clone at a6767b2, with the regulator's rows on the extracted core, it
+took 19 min on 8 cores (167 passed, 0 failed), of which the regulator's 38
+rows over five corners and mismatch took about 17 min and the core's DRC,
 LVS, extraction, psr and layout fault about 2 min.
 `make crossings` runs the psr, emission, step and loop benches once at the
 crossings of process, passives and supply that the five corners leave out, and
@@ -157,7 +161,7 @@ Results of `signoff run signoff/alphashunt_core.toml`:
 | DRC, KLayout deck and Magic | no violation |
 | LVS | match, 14 ports |
 | Area | 160,220 um2, over the 0.12 mm2 budget, because CDEC, CCAS and TA1's filter capacitor take 45 MIM units since the cascode |
-| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 38.6 dB at ff_hot_3v0 (limit 30 dB) |
+| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 38.8 dB at ff_hot_3v0 (limit 30 dB), CI run at a6767b2 |
 | Planted layout fault (CDEC's and CCAS's bottom plates on ground) | caught by LVS |
 
 The schematic's nf and junction areas follow the fingers drawn. The dummy
