@@ -2,7 +2,7 @@
 CONFIG := signoff/alphashunt.toml
 CORNER ?= tt
 
-.PHONY: sim bench test signoff crossings plots lock layout layout-png clean
+.PHONY: sim bench test signoff crossings plots datasheet lock layout layout-png clean
 
 # Main job at one corner
 sim:
@@ -27,6 +27,10 @@ crossings:
 # Datasheet plots in doc/plots, drawn from a whole sign-off run
 plots:
 	tclsh tools/plots.tcl build/signoff/alphashunt/spec doc/plots
+
+# Characteristics table of doc/datasheet.md from both configurations' runs: make datasheet RUN="CI run at 1fe2f53"
+datasheet:
+	tclsh tools/datasheet.tcl build/signoff/alphashunt/spec build/signoff/alphashunt_core/spec doc/datasheet.md "$(RUN)"
 
 lock:
 	signoff lock

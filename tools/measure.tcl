@@ -26,6 +26,9 @@ namespace eval measure {
     # Mark the device table in the overstress listing
     variable table_begin overstress_table_begin
     variable table_end overstress_table_end
+
+    # Signoff heads the extracted core in a run's cells.spice with this line
+    variable extracted_mark "* alphashunt_core, extracted by Magic"
 }
 
 # Report a measurement failure
@@ -43,6 +46,19 @@ proc measure::main {program body} {
         }
         exit 1
     }
+}
+
+# Tell whether a run folder's cells.spice holds the extracted core
+proc measure::extracted_core {folder} {
+    variable extracted_mark
+    set cells [file join $folder cells.spice]
+    if {![file isfile $cells]} {
+        fail "no such file: $cells"
+    }
+    set channel [open $cells r]
+    set text [read $channel]
+    close $channel
+    return [expr {[lsearch -exact [split $text \n] $extracted_mark] >= 0}]
 }
 
 # Format a figure for the sign-off tool

@@ -6,9 +6,6 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval plots {
     variable corners {tt ss_cold ff_hot ss_cold_5v5 ff_hot_3v0}
 
-    # Signoff heads the extracted core in a run's cells.spice with this line
-    variable extracted_mark "* alphashunt_core, extracted by Magic"
-
     variable terminal {set terminal pngcairo size 640,400 noenhanced font "sans,9"}
     variable colours {"#1f4e9c" "#c0392b" "#1e8449" "#7d3c98" "#d68910"}
     variable degree \u00b0
@@ -77,20 +74,12 @@ proc plots::run_folder {tree bench corner conditions} {
 
 # Check that a run simulated the extracted core, and give its supply and temperature
 proc plots::run_corner {folder} {
-    variable extracted_mark
-    set cells [file join $folder cells.spice]
     set deck [file join $folder run.sp]
-    foreach path [list $cells $deck] {
-        if {![file isfile $path]} {
-            measure::fail "no such file: $path"
-        }
+    if {![measure::extracted_core $folder]} {
+        measure::fail "[file join $folder cells.spice] holds no extracted core, so $folder did not simulate the layout"
     }
-
-    set channel [open $cells r]
-    set text [read $channel]
-    close $channel
-    if {[lsearch -exact [split $text \n] $extracted_mark] < 0} {
-        measure::fail "$cells holds no extracted core, so $folder did not simulate the layout"
+    if {![file isfile $deck]} {
+        measure::fail "no such file: $deck"
     }
 
     set channel [open $deck r]
