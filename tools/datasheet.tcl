@@ -223,7 +223,8 @@ proc datasheet::spec_rows {root path {depth 0}} {
 # Read why each row of a run has no value, from signoff's report beside the tree
 proc datasheet::reasons {tree} {
     set path [file join [file dirname $tree] report.json]
-    if {[catch {json::json2dict [read_text $path]} report]} {
+    set text [read_text $path]
+    if {[catch {json::json2dict $text} report]} {
         measure::fail "$path is not a signoff report: $report"
     }
     if {[catch {dict get $report checks spec} spec]} {
@@ -311,7 +312,7 @@ proc datasheet::join_rows {table specs values path} {
             set expected [expr {[margin $limit [dict get $chosen value]] >= 0 ? "met" : "missed"}]
         }
         if {$status ne $expected && $status ne "$expected on the schematic"} {
-            measure::fail "$where has the status \"$status\", but its worst value [dict get $chosen value] is $expected"
+            measure::fail "$where has the status \"$status\", but its worst value [format %.7g [dict get $chosen value]] is $expected"
         }
         dict set row status $expected
         lappend rows $row
