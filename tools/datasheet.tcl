@@ -436,7 +436,7 @@ proc datasheet::characteristic {tree row} {
     }
     return [dict merge $line [dict create \
         least [figure [dict get $least value] $factor] \
-        typical [expr {$typical eq "" ? "n/a" : [figure [dict get $typical value] $factor]}] \
+        typical [if {$typical eq ""} {string cat n/a} else {figure [dict get $typical value] $factor}] \
         greatest [figure [dict get $greatest value] $factor] \
         status $status source $source]]
 }

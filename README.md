@@ -182,4 +182,4 @@ on the list of open items in `signoff/pending`.
 | tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check |
 | tests | tcltest suite, its inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the open items |
-| doc | The design review and the design notes |
+| doc | The datasheet with its plots, the design review and the design notes |
