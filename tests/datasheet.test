@@ -179,6 +179,17 @@ test datasheet-garbled-value {a value that is not a number is refused} -body {
     refusal {datasheet::tree_lines $regulator}
 } -match glob -result {value on *values.csv line 17 is not a number: "1.8.4"}
 
+test datasheet-garbled-table {a table line with a cell missing is refused} -body {
+    lassign [make_run [file join $scratch table]] regulator core
+    set path [file join $regulator table.md]
+    write_file $path [string map {"| 1.81 | 1.84 | met on the schematic |" "| 1.81 | met on the schematic |"} [read_file $path]]
+    refusal {datasheet::tree_lines $regulator}
+} -match glob -result {*table.md line 8 has 7 cells, expected 8}
+
+test datasheet-configuration-of-sim {a run of signoff sim finds its configuration by the name before .sim.} -body {
+    datasheet::run_configuration /project/build/signoff/alphashunt.sim.psr/spec
+} -result {/project /project/signoff/alphashunt.toml}
+
 test datasheet-missing-values {a tree without its values is refused} -body {
     lassign [make_run [file join $scratch novalues]] regulator core
     file delete [file join $regulator values.csv]
