@@ -1,0 +1,715 @@
+# Model characterisation library
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval characterise {
+    variable pi [expr {acos(-1.0)}]
+
+    # Source current of the second characterised point, the budget's worst case
+    variable source_high 5.35e-3
+
+    # Steps of the finite differences and the large-signal drives
+    variable step_gate 5e-3
+    variable step_ta 5e-3
+    variable step_rail 5e-3
+    variable step_fb 2e-3
+    variable step_output 0.1
+    variable step_clamp 2e-7
+    variable drive_ta 0.5
+    variable drive_fb 0.3
+    variable step_shunt_gate 0.06
+
+    # Frequencies of the admittance and filter measurements
+    variable frequency 1e6
+    variable frequency_filter 2e5
+
+    # Vectors printed at every operating point of the block deck
+    variable point_vectors {
+        vin v(VIN) gate v(GATE) vout v(VOUT) g v(G) fb v(FB) pin i(VPIN) rail -i(VHOLD)
+        ta i(VGATE) ota i(VG) shunt i(VRET) sense v(SENSE) ref v(IREF)
+    }
+
+    # Parameters in the order of the card
+    variable card_order {
+        i1_0 vsg1_0 gm1_0 n1 g1_0 q1 cx cdec cp iq_vin cin
+        gm_ta ita_source ita_sink ro_ta vos_ta rfilt cfilt
+        i2_0 vsg2_0 gm2_0 n2 gds2 ratio iref_0 vref_0 gmd cg cgs2 iclamp gclamp
+        gm_ota ro_ota fp_ota iota_max iq_ota rdiv beta cout
+    }
+}
+
+# Read the sign-off environment, failing on a name that is missing or empty
+proc characterise::environment {names} {
+    set values {}
+    foreach name $names {
+        if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+            measure::fail "$name is not set"
+        }
+        dict set values $name $::env($name)
+    }
+    return $values
+}
+
+# Take the figures printed as "name = number" from an ngspice listing. Every name must appear
+# exactly once, because a measure that failed or ran twice leaves a stale or second value.
+proc characterise::listing_figures {text names} {
+    set faults [measure::ngspice_faults $text]
+    if {[llength $faults] > 0} {
+        measure::fail "ngspice reported: [lindex $faults 0]"
+    }
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name word]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            measure::fail "$name is printed twice in the listing"
+        }
+        dict set figures $name [measure::number $word $name]
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            measure::fail "the listing holds no value of $name"
+        }
+    }
+    return $figures
+}
+
+# List the lines of a listing that warn about the card, such as a misspelt parameter
+proc characterise::card_warnings {text card} {
+    set warnings {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {unknown parameter|unrecognized parameter} $line]
+                || ([regexp -nocase {warning} $line] && [regexp -nocase "$card|alphashunt|osdi" $line])} {
+            lappend warnings [string trim $line]
+        }
+    }
+    return $warnings
+}
+
+# Fit the exponent of i = i_a ((vsg - vt) / (vsg_a - vt))^n with vt = vsg_a - n i_a / gm_a through
+# the second point. The ratio (1 + u/n)^n rises with n from 1 toward exp(u), so bisection finds n.
+proc characterise::power_law_exponent {current_a vsg_a gm_a current_b vsg_b} {
+    foreach {name value} [list current_a $current_a gm_a $gm_a current_b $current_b] {
+        if {$value <= 0} {
+            measure::fail "$name must be positive, not $value"
+        }
+    }
+    if {$current_b == $current_a || $vsg_b == $vsg_a} {
+        measure::fail "the two points of the power law coincide"
+    }
+    set u [expr {$gm_a * ($vsg_b - $vsg_a) / $current_a}]
+    set ratio [expr {log($current_b / $current_a)}]
+    if {$u * $ratio <= 0} {
+        measure::fail "the current falls as Vsg rises between the two points"
+    }
+    set low 0.2
+    set high 50.0
+    foreach bound [list $low $high] {
+        if {1 + $u / $bound <= 0} {
+            measure::fail [format "no power law of exponent %.3g reaches Vsg %.6g V" $bound $vsg_b]
+        }
+    }
+    set error_low [expr {$low * log(1 + $u / $low) - $ratio}]
+    set error_high [expr {$high * log(1 + $u / $high) - $ratio}]
+    if {$error_low * $error_high > 0} {
+        measure::fail [format "the two points need a power law exponent outside %.3g to %.3g (u %.4g, log ratio %.4g)" \
+            $low $high $u $ratio]
+    }
+    for {set count 0} {$count < 60} {incr count} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set error [expr {$middle * log(1 + $u / $middle) - $ratio}]
+        if {$error * $error_low > 0} {
+            set low $middle
+            set error_low $error
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Fit the exponent of g = g_a (i / i_a)^q through two points
+proc characterise::scaling_exponent {value_a current_a value_b current_b} {
+    foreach {name value} [list value_a $value_a current_a $current_a value_b $value_b current_b $current_b] {
+        if {$value <= 0} {
+            measure::fail "$name must be positive, not $value"
+        }
+    }
+    if {$current_a == $current_b} {
+        measure::fail "the two currents of the scaling law coincide"
+    }
+    return [expr {log($value_b / $value_a) / log($current_b / $current_a)}]
+}
+
+# Crossover of the current loop, T = gm_ta gm1 / (s C_gate N gmd)
+proc characterise::crossover_current {card} {
+    variable pi
+    foreach name {gm_ta gm1_0 cdec cp ratio gmd} {
+        if {![dict exists $card $name]} {
+            measure::fail "the card has no $name"
+        }
+    }
+    dict with card {
+        set denominator [expr {2 * $pi * ($cdec + $cp) * $ratio * $gmd}]
+        set numerator [expr {$gm_ta * $gm1_0}]
+    }
+    if {$denominator <= 0 || $numerator <= 0} {
+        measure::fail "the current loop's gain is not positive"
+    }
+    return [expr {$numerator / $denominator}]
+}
+
+# Crossover of the voltage loop, T = (gm_ota beta / (s cg)) (gm2 / (gm2 + s cout))
+proc characterise::crossover_voltage {card} {
+    variable pi
+    foreach name {gm_ota beta cg gm2_0 cout} {
+        if {![dict exists $card $name]} {
+            measure::fail "the card has no $name"
+        }
+    }
+    dict with card {
+        if {$gm_ota <= 0 || $beta <= 0 || $cg <= 0 || $gm2_0 <= 0 || $cout <= 0} {
+            measure::fail "the voltage loop's gain is not positive"
+        }
+        set unity [expr {$gm_ota * $beta / $cg}]
+        set pole [expr {$gm2_0 / $cout}]
+    }
+
+    # Solve w^2 (1 + w^2 / p^2) = a^2 for w
+    set square [expr {0.5 * $pole * $pole * (sqrt(1 + 4 * $unity * $unity / ($pole * $pole)) - 1)}]
+    return [expr {sqrt($square) / (2 * $pi)}]
+}
+
+# Frequency where a transfer's phase first falls through -45 degrees from its low end
+proc characterise::pole_frequency {frequencies values} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $values]} {
+        measure::fail "the transfer needs at least two frequencies"
+    }
+    set phases [measure::unwrap [lmap value $values {measure::phase_degrees $value}]]
+    set reference [lindex $phases 0]
+    if {abs($reference) > 10} {
+        measure::fail [format "the transfer's phase at %.4g Hz is %.4g degrees, not near 0" \
+            [lindex $frequencies 0] $reference]
+    }
+    for {set index 0} {$index < [llength $frequencies] - 1} {incr index} {
+        set here [expr {[lindex $phases $index] + 45}]
+        set there [expr {[lindex $phases $index+1] + 45}]
+        if {$here > 0 && $there <= 0} {
+            set log_frequency [measure::interpolate $here [expr {log10([lindex $frequencies $index])}] \
+                $there [expr {log10([lindex $frequencies $index+1])}] 0.0]
+            return [expr {10 ** $log_frequency}]
+        }
+    }
+    measure::fail [format "the transfer's phase never reaches -45 degrees below %.4g Hz" [lindex $frequencies end]]
+}
+
+# Absolute difference of two figures in dB
+proc characterise::difference {first second} {
+    return [expr {abs($first - $second)}]
+}
+
+# Count the MIM units of a cell in a netlist by the pair of nets they join, as {net_a net_b} {width length ...}
+proc characterise::mim_units {text cell} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cell [string tolower $cell]
+    set inside 0
+    set found 0
+    set units {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [lindex $words 3] ne "sky130_fd_pr__cap_mim_m3_1"} {
+            continue
+        }
+        set nets [lsort [lrange $words 1 2]]
+        set width ""
+        set length ""
+        foreach word [lrange $words 4 end] {
+            if {[regexp {^w=(\S+)$} $word -> value]} {
+                set width [measure::number $value "width of $first"]
+            } elseif {[regexp {^l=(\S+)$} $word -> value]} {
+                set length [measure::number $value "length of $first"]
+            } elseif {[regexp {^m=} $word]} {
+                measure::fail "$first carries a multiplier, which the count does not read"
+            }
+        }
+        if {$width eq "" || $length eq ""} {
+            measure::fail "$first in $cell has no width or length"
+        }
+        dict lappend units $nets [list $width $length]
+    }
+    if {$found == 0} {
+        measure::fail "the netlist has no subcircuit $cell"
+    }
+    return $units
+}
+
+# Sum the MIM capacitance between two nets from the units and each unit size's capacitance
+proc characterise::mim_capacitance {units net_a net_b unit_capacitance} {
+    set nets [lsort [list [string tolower $net_a] [string tolower $net_b]]]
+    if {![dict exists $units $nets]} {
+        measure::fail "no MIM unit joins $net_a and $net_b"
+    }
+    set total 0.0
+    foreach size [dict get $units $nets] {
+        if {![dict exists $unit_capacitance $size]} {
+            measure::fail "no unit capacitance for a MIM unit of $size um"
+        }
+        set total [expr {$total + [dict get $unit_capacitance $size]}]
+    }
+    return $total
+}
+
+# Title, includes and the corner's parameters of a deck. The corner's .param lines come again
+# after the includes, because frontend.inc sets its own vdd, iload and cload.
+proc characterise::deck_head {title includes parameters} {
+    set lines [list "* $title"]
+    foreach path $includes {
+        lappend lines ".include \"$path\""
+    }
+    foreach {name value} $parameters {
+        lappend lines [format ".param %s=%.12g" $name $value]
+    }
+    return [join $lines \n]\n
+}
+
+# Print vectors as "name = value" lines
+proc characterise::prints {pairs} {
+    set lines {}
+    foreach {name expression} $pairs {
+        lappend lines "let $name = $expression" "print $name"
+    }
+    return [join $lines \n]
+}
+
+# Deck of the transistors' top level: operating point, rejection and emission
+proc characterise::top_deck {title head} {
+    return "$head
+XDUT VIN VOUT VREF IREF 0 alphashunt
+
+.save v(VOUT) v(VIN) v(xdut.gate) v(xdut.g) v(xdut.fb) v(xdut.sense) v(xdut.ref) i(VSUP) i(VLOAD)
+.control
+* operating point
+op
+[prints {
+    top_vout v(VOUT) top_vin v(VIN) top_gate v(xdut.gate) top_g v(xdut.g) top_fb v(xdut.fb)
+    top_sense v(xdut.sense) top_ref v(xdut.ref) top_input -i(VSUP) top_load i(VLOAD)}]
+
+* rejection from the supply source
+alter VSUP ac = 1
+ac dec 20 1e5 1e8
+let psr = -db(v(VOUT))
+meas ac psr_1mhz find psr at=1e6
+alter VSUP ac = 0
+
+* supply current over load current
+alter IMIRROR ac = 1
+ac dec 20 1e5 1e8
+let emission = db(i(VSUP)/i(VLOAD))
+meas ac emission_1mhz find emission at=1e6
+meas ac emission_10mhz find emission at=1e7
+.endc
+.end
+"
+}
+
+# Names that the top-level and model decks print
+proc characterise::top_names {} {
+    return {top_vout top_vin top_gate top_g top_fb top_sense top_ref top_input top_load psr_1mhz emission_1mhz emission_10mhz}
+}
+proc characterise::model_names {} {
+    return {top_vout top_vin top_input top_load psr_1mhz emission_1mhz emission_10mhz}
+}
+
+# Deck of the model in the same front end
+proc characterise::model_deck {title head card_path} {
+    return "$head.include \"$card_path\"
+NREG VIN VOUT VREF IREF 0 alphashunt_card
+
+.save v(VOUT) v(VIN) i(VSUP) i(VLOAD)
+.control
+* operating point
+op
+[prints {top_vout v(VOUT) top_vin v(VIN) top_input -i(VSUP) top_load i(VLOAD)}]
+
+* rejection from the supply source
+alter VSUP ac = 1
+ac dec 20 1e5 1e8
+let psr = -db(v(VOUT))
+meas ac psr_1mhz find psr at=1e6
+alter VSUP ac = 0
+
+* supply current over load current
+alter IMIRROR ac = 1
+ac dec 20 1e5 1e8
+let emission = db(i(VSUP)/i(VLOAD))
+meas ac emission_1mhz find emission at=1e6
+meas ac emission_10mhz find emission at=1e7
+.endc
+.end
+"
+}
+
+# Deck of the loop gains by double injection, the regulator opened at FB and at SENSE
+proc characterise::loop_deck {title head} {
+    return "$head
+XCORE VIN VOUT VREF FBOTA IREF GATE G G SENSE SENSEGM REF VB 0 0 alphashunt_core
+XDIVIDER VOUT FBDIVIDER 0 divider
+XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
+XWIRES VIN VOUT FBOTA GATE SENSE REF VB 0 alphashunt_wires
+.nodeset v(VOUT)=1.8 v(GATE)={vdd-1.6} v(xstartup.ok)=1.8 v(xstartup.en)=0.2 v(xstartup.x)=0
+
+* voltage loop break, divider side JVY, OTA side JVX
+VVY JVY FBDIVIDER 0
+VVINJ JVY JVX dc 0 ac 0
+VVX JVX FBOTA 0
+IVINJ 0 JVX dc 0 ac 0
+
+* current loop break, sense diode side JCY, transconductor side JCX
+VCY JCY SENSE 0
+VCINJ JCY JCX dc 0 ac 0
+VCX JCX SENSEGM 0
+ICINJ 0 JCX dc 0 ac 0
+
+.save v(JVY) v(JVX) i(VVY) i(VVX) v(JCY) v(JCX) i(VCY) i(VCX)
+.control
+* inject voltage, then current, in each loop with the other closed
+alter VVINJ ac = 1
+ac dec 10 1 100meg
+let tv = -v(JVY)/v(JVX)
+alter VVINJ ac = 0
+alter IVINJ ac = 1
+ac dec 10 1 100meg
+let ti = i(VVY)/i(VVX)
+let tv = ac1.tv
+wrdata loop_voltage.txt tv ti
+alter IVINJ ac = 0
+alter VCINJ ac = 1
+ac dec 10 1 100meg
+let tv = -v(JCY)/v(JCX)
+alter VCINJ ac = 0
+alter ICINJ ac = 1
+ac dec 10 1 100meg
+let ti = i(VCY)/i(VCX)
+let tv = ac3.tv
+wrdata loop_current.txt tv ti
+.endc
+.end
+"
+}
+
+# Deck of the core's blocks, held at the regulator's operating point. The operating point is a
+# dict of vdd, vout, gate, g and fb; units is a list of MIM unit sizes {width length}.
+proc characterise::block_deck {title head operating units ota_path} {
+    variable source_high
+    variable step_gate
+    variable step_ta
+    variable step_rail
+    variable step_fb
+    variable step_output
+    variable step_clamp
+    variable drive_ta
+    variable drive_fb
+    variable step_shunt_gate
+    variable frequency
+    variable frequency_filter
+    dict with operating {}
+
+    # One MIM unit of each size, for the corner's unit capacitance
+    set unit_lines {}
+    set unit_prints {}
+    set index 0
+    foreach size $units {
+        incr index
+        lassign $size width length
+        lappend unit_lines "VUNIT$index unit$index 0 dc 0 ac 1" \
+            "XUNIT$index unit$index 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
+        lappend unit_prints unit${index}_im "imag(-i(VUNIT$index))"
+    }
+
+    set gate_up [expr {$gate + $step_gate}]
+    set gate_down [expr {$gate - $step_gate}]
+    return "$head
+* supply through pin and bond wire, pin current measured
+VSUP vsupply 0 dc {vdd} ac 0
+RPIN vsupply vbond 2
+LBOND vbond vpin 2n
+VPIN vpin VIN 0
+
+* rail held at the regulator's level
+VHOLD VOUT 0 dc [format %.12g $vout] ac 0
+
+* references, and VB from two diodes as in the start-up
+VVREF vrefsource 0 0.9
+RVREF vrefsource VREF 10k
+IIREF 0 IREF dc 10u ac 0
+IVB vsupply VB 1u
+XVB1 VB VB VBMID 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XVB2 VBMID VBMID 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* source gate held at DC and open above 1 Hz, so that it follows VIN through CDEC
+VGATE gatebias 0 dc [format %.12g $gate]
+LGATE gatebias GATE 1e9
+IGATE 0 GATE dc 0 ac 0
+
+* TA1's input at REF plus a difference
+ESENSE sensebase 0 IREF 0 1
+VDIFF SENSEGM sensebase dc 0 ac 0
+
+* shunt gate held through a resistor that opens for the clamp, and FB held
+VG ghold 0 dc [format %.12g $g] ac 0
+RGH ghold G 1
+IG 0 G dc 0
+VFB FB 0 dc [format %.12g $fb] ac 0
+VRET RET 0 0
+
+XCORE VIN VOUT VREF FB IREF GATE G G SENSE SENSEGM REF VB RET 0 alphashunt_core
+
+* divider alone
+VDIVIDER dvout 0 dc [format %.12g $vout]
+XDIVIDER dvout dfb 0 divider
+
+* MIM units
+[join $unit_lines \n]
+
+.control
+* pin current with M1 off
+alter VGATE dc = [format %.12g $vdd]
+op
+[point_prints idle]
+let pin_idle = idle_pin
+set pin_idle = \"\$&pin_idle\"
+
+* regulator's operating point
+alter VGATE dc = [format %.12g $gate]
+op
+[point_prints base]
+[prints {divider_current -i(VDIVIDER) divider_fb v(dfb)}]
+let current_base = base_pin - \$pin_idle
+set current_base = \"\$&current_base\"
+
+* source admittance with the rail driven, and the shunt gate's share
+alter VHOLD ac = 1
+ac lin 1 $frequency $frequency
+[prints [concat {y1_re real(-i(VPIN)) y1_im imag(-i(VPIN)) rail_re real(-i(VHOLD)) rail_im imag(-i(VHOLD))
+    g_rail_im imag(i(VG))} $unit_prints]]
+alter VHOLD ac = 0
+
+* supply drive, rail held
+alter VSUP ac = 1
+ac lin 1 $frequency $frequency
+[prints {
+    follow_re real(v(GATE)/v(VIN)) follow_im imag(v(GATE)/v(VIN))
+    yin_re real(i(VHOLD)/v(VIN)) yin_im imag(i(VHOLD)/v(VIN))
+    yvin_re real(i(VPIN)/v(VIN)) yvin_im imag(i(VPIN)/v(VIN))}]
+alter VSUP ac = 0
+
+* source gate node
+alter IGATE ac = 1
+ac lin 1 $frequency $frequency
+[prints {ygate_im imag(1/v(GATE))}]
+alter IGATE ac = 0
+
+* shunt gate node
+alter VG ac = 1
+ac lin 1 $frequency $frequency
+[prints {yg_im imag(-i(VG)/v(G))}]
+alter VG ac = 0
+
+* TA1's input filter
+alter VDIFF ac = 1
+ac lin 1 $frequency_filter $frequency_filter
+[prints {zsense_re real(-1/i(VDIFF)) zsense_im imag(-1/i(VDIFF))}]
+alter VDIFF ac = 0
+
+* OTA transconductance over frequency, shunt gate held
+alter VFB ac = 1
+ac dec 10 1e4 1e9
+let gm_ota = -i(VG)
+wrdata $ota_path gm_ota
+alter VFB ac = 0
+
+* source gate steps
+alter VGATE dc = [format %.12g $gate_up]
+op
+[point_prints gate_up]
+let current_up = gate_up_pin - \$pin_idle
+set current_up = \"\$&current_up\"
+alter VGATE dc = [format %.12g $gate_down]
+op
+[point_prints gate_down]
+let gm_estimate = (gate_down_pin - \$current_up - \$pin_idle) / [format %.12g [expr {2 * $step_gate}]]
+
+* Find the source at [format %.6g $source_high] A by secant steps from a square law through the operating point
+let gate_previous = [format %.12g $gate]
+let current_previous = \$current_base
+let overdrive = 2 * current_previous / gm_estimate
+let gate_next = gate_previous - overdrive * (sqrt([format %.12g $source_high] / current_previous) - 1)
+set gate_previous = \"\$&gate_previous\"
+set current_previous = \"\$&current_previous\"
+set gate_next = \"\$&gate_next\"
+repeat 4
+  alter VGATE dc = \$gate_next
+  op
+  let current_now = i(VPIN) - \$pin_idle
+  let error_now = current_now - [format %.12g $source_high]
+  if abs(error_now) > [format %.6g [expr {1e-4 * $source_high}]]
+    let slope = (current_now - \$current_previous) / (\$gate_next - \$gate_previous)
+    let gate_new = \$gate_next - error_now / slope
+    set gate_previous = \"\$gate_next\"
+    set current_previous = \"\$&current_now\"
+    set gate_next = \"\$&gate_new\"
+  end
+end
+alter VGATE dc = \$gate_next
+op
+[point_prints high]
+let gate_high = high_gate
+set gate_high = \"\$&gate_high\"
+let gate_high_up = gate_high + [format %.12g $step_gate]
+set gate_high_up = \"\$&gate_high_up\"
+let gate_high_down = gate_high - [format %.12g $step_gate]
+set gate_high_down = \"\$&gate_high_down\"
+alter VHOLD ac = 1
+ac lin 1 $frequency $frequency
+[prints {high_y1_re real(-i(VPIN)) high_y1_im imag(-i(VPIN))}]
+alter VHOLD ac = 0
+alter VGATE dc = \$gate_high_up
+op
+[point_prints high_up]
+alter VGATE dc = \$gate_high_down
+op
+[point_prints high_down]
+
+* TA1 output resistance
+alter VGATE dc = [format %.12g [expr {$gate + $step_output}]]
+op
+[point_prints output_up]
+alter VGATE dc = [format %.12g $gate]
+
+* TA1 transconductance and limits
+alter VDIFF dc = [format %.12g $step_ta]
+op
+[point_prints ta_up]
+alter VDIFF dc = [format %.12g [expr {-$step_ta}]]
+op
+[point_prints ta_down]
+alter VDIFF dc = [format %.12g $drive_ta]
+op
+[point_prints ta_high]
+alter VDIFF dc = [format %.12g [expr {-$drive_ta}]]
+op
+[point_prints ta_low]
+alter VDIFF dc = 0
+
+* shunt device steps
+alter VG dc = [format %.12g [expr {$g + $step_gate}]]
+op
+[point_prints shunt_up]
+alter VG dc = [format %.12g [expr {$g - $step_gate}]]
+op
+[point_prints shunt_down]
+alter VG dc = [format %.12g [expr {$g + $step_shunt_gate}]]
+op
+[point_prints shunt_second]
+alter VG dc = [format %.12g $g]
+alter VHOLD dc = [format %.12g [expr {$vout + $step_rail}]]
+op
+[point_prints rail_up]
+alter VHOLD dc = [format %.12g [expr {$vout - $step_rail}]]
+op
+[point_prints rail_down]
+alter VHOLD dc = [format %.12g $vout]
+
+* OTA transconductance, limits and output resistance
+alter VFB dc = [format %.12g [expr {$fb + $step_fb}]]
+op
+[point_prints fb_up]
+alter VFB dc = [format %.12g [expr {$fb - $step_fb}]]
+op
+[point_prints fb_down]
+alter VFB dc = [format %.12g [expr {$fb - $drive_fb}]]
+op
+[point_prints fb_low]
+alter VFB dc = [format %.12g [expr {$fb + $drive_fb}]]
+op
+[point_prints fb_high]
+alter VFB dc = [format %.12g $fb]
+alter VG dc = [format %.12g [expr {$g + $step_output}]]
+op
+[point_prints ota_up]
+alter VG dc = [format %.12g $g]
+
+* diode law
+alter IIREF dc = 10.1u
+op
+[point_prints ref_up]
+alter IIREF dc = 9.9u
+op
+[point_prints ref_down]
+alter IIREF dc = 10u
+
+* clamp, shunt gate released and the OTA pulling it up
+alter RGH = 1e12
+alter VFB dc = [format %.12g [expr {$fb - $drive_fb}]]
+op
+[point_prints clamp]
+alter IG dc = [format %.12g $step_clamp]
+op
+[point_prints clamp_up]
+alter IG dc = [format %.12g [expr {-$step_clamp}]]
+op
+[point_prints clamp_down]
+.endc
+.end
+"
+}
+
+# Print the node voltages and branch currents of one operating point under a prefix
+proc characterise::point_prints {prefix} {
+    variable point_vectors
+    set named {}
+    foreach {name expression} $point_vectors {
+        lappend named ${prefix}_$name $expression
+    }
+    return [prints $named]
+}
+
+# Names that the block deck prints
+proc characterise::block_names {unit_count} {
+    variable point_vectors
+    set names {divider_current divider_fb y1_re y1_im rail_re rail_im g_rail_im follow_re follow_im
+        yin_re yin_im yvin_re yvin_im ygate_im yg_im zsense_re zsense_im high_y1_re high_y1_im}
+    for {set index 1} {$index <= $unit_count} {incr index} {
+        lappend names unit${index}_im
+    }
+    foreach prefix {idle base gate_up gate_down high high_up high_down output_up
+            ta_up ta_down ta_high ta_low shunt_up shunt_down shunt_second rail_up rail_down
+            fb_up fb_down fb_low fb_high ota_up ref_up ref_down clamp clamp_up clamp_down} {
+        foreach {name expression} $point_vectors {
+            lappend names ${prefix}_$name
+        }
+    }
+    return $names
+}
