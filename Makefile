@@ -2,7 +2,7 @@
 CONFIG := signoff/alphashunt.toml
 CORNER ?= tt
 
-.PHONY: sim bench test signoff crossings plots lock layout layout-png clean
+.PHONY: sim bench test signoff crossings plots lock layout layout-png model clean
 
 # Main job at one corner
 sim:
@@ -42,6 +42,11 @@ layout:
 # Picture of the built core
 layout-png:
 	$(PYTHON_EXE) layout/render.py build/layout/alphashunt_core.gds doc/layout.png
+
+# Verilog-A model of the whole regulator
+model:
+	mkdir -p build/model
+	openvaf --target_cpu generic model/alphashunt.va -o build/model/alphashunt.osdi
 
 clean:
 	rm -rf build
