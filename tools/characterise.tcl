@@ -107,7 +107,8 @@ proc characterise::power_law_exponent {current_a vsg_a gm_a current_b vsg_b} {
     if {$u * $ratio <= 0} {
         measure::fail "the current falls as Vsg rises between the two points"
     }
-    set low 0.2
+    # Keep 1 + u/n positive, which a falling second point needs
+    set low [expr {max(0.2, -1.000001 * $u)}]
     set high 50.0
     foreach bound [list $low $high] {
         if {1 + $u / $bound <= 0} {
@@ -642,7 +643,7 @@ op
 [point_prints rail_down]
 alter VHOLD dc = [format %.12g $vout]
 
-* OTA transconductance, limits and output resistance
+* OTA transconductance, limits, and output resistance with G lowered, clear of the clamp
 alter VFB dc = [format %.12g [expr {$fb + $step_fb}]]
 op
 [point_prints fb_up]
@@ -656,9 +657,9 @@ alter VFB dc = [format %.12g [expr {$fb + $drive_fb}]]
 op
 [point_prints fb_high]
 alter VFB dc = [format %.12g $fb]
-alter VG dc = [format %.12g [expr {$g + $step_output}]]
+alter VG dc = [format %.12g [expr {$g - $step_output}]]
 op
-[point_prints ota_up]
+[point_prints ota_down]
 alter VG dc = [format %.12g $g]
 
 * diode law
@@ -706,10 +707,151 @@ proc characterise::block_names {unit_count} {
     }
     foreach prefix {idle base gate_up gate_down high high_up high_down output_up
             ta_up ta_down ta_high ta_low shunt_up shunt_down shunt_second rail_up rail_down
-            fb_up fb_down fb_low fb_high ota_up ref_up ref_down clamp clamp_up clamp_down} {
+            fb_up fb_down fb_low fb_high ota_down ref_up ref_down clamp clamp_up clamp_down} {
         foreach {name expression} $point_vectors {
             lappend names ${prefix}_$name
         }
     }
     return $names
+}
+
+# Take a figure of a dict, naming what is missing
+proc characterise::take {figures name} {
+    if {![dict exists $figures $name]} {
+        measure::fail "no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# Require a measured value to be positive
+proc characterise::positive {name value} {
+    if {!($value > 0)} {
+        measure::fail [format "%s is %.6g, not positive" $name $value]
+    }
+    return $value
+}
+
+# Derive the card from the top level's operating point and the block deck's figures. The OTA's
+# transconductance over frequency comes as {frequencies values}, the MIM unit capacitances as a
+# list in the order of the block deck's units.
+proc characterise::derive_card {top block ota} {
+    variable pi
+    variable source_high
+    variable step_ta
+    variable step_output
+    variable step_clamp
+    variable frequency
+    variable frequency_filter
+    set omega [expr {2 * $pi * $frequency}]
+    foreach name [dict keys $block] {
+        set $name [dict get $block $name]
+    }
+    foreach name {top_input} {
+        set $name [take $top $name]
+    }
+
+    # Source at the regulator's operating point and at the budget's worst case
+    set i1_a [positive "source current" [expr {$base_pin - $idle_pin}]]
+    set vsg_a [expr {$base_vin - $base_gate}]
+    set gm1_a [positive gm1 [expr {($gate_down_pin - $gate_up_pin)
+        / (($gate_down_vin - $gate_down_gate) - ($gate_up_vin - $gate_up_gate))}]]
+    set i1_b [expr {$high_pin - $idle_pin}]
+    if {abs($i1_b / $source_high - 1) > 0.01} {
+        measure::fail [format "the source's second point reached %.6g A, not %.6g A" $i1_b $source_high]
+    }
+    set vsg_b [expr {$high_vin - $high_gate}]
+    set gm1_b [positive "gm1 at the second point" [expr {($high_down_pin - $high_up_pin)
+        / (($high_down_vin - $high_down_gate) - ($high_up_vin - $high_up_gate))}]]
+    dict set card i1_0 $i1_a
+    dict set card vsg1_0 $vsg_a
+    dict set card gm1_0 $gm1_a
+    dict set card n1 [power_law_exponent $i1_a $vsg_a $gm1_a $i1_b $vsg_b]
+    dict set card g1_0 [positive "real part of Y1" $y1_re]
+    dict set card q1 [scaling_exponent $y1_re $i1_a [positive "real part of Y1 at the second point" $high_y1_re] $i1_b]
+    dict set card cx [positive cx [expr {$y1_im / $omega}]]
+
+    # Gate node, split by how closely GATE follows VIN
+    set gate_total [positive "capacitance on GATE" [expr {$ygate_im / $omega}]]
+    if {!($follow_re > 0 && $follow_re < 1)} {
+        measure::fail [format "GATE follows VIN by %.6g, not between 0 and 1" $follow_re]
+    }
+    dict set card cdec [expr {$follow_re * $gate_total}]
+    dict set card cp [expr {(1 - $follow_re) * $gate_total}]
+
+    # Input current besides M1, with what the top level draws beyond the core
+    dict set card iq_vin [positive iq_vin [expr {$idle_pin + $top_input - $base_pin}]]
+    set series [expr {[dict get $card cdec] * [dict get $card cp] / $gate_total}]
+    dict set card cin [positive cin [expr {$yvin_im / $omega - [dict get $card cx] - $series}]]
+
+    # TA1
+    set gm_ta [positive gm_ta [expr {($ta_up_ta - $ta_down_ta) / (2 * $step_ta)}]]
+    dict set card gm_ta $gm_ta
+    dict set card ita_source [positive ita_source $ta_high_ta]
+    dict set card ita_sink [positive ita_sink [expr {-$ta_low_ta}]]
+    set ro_ta [positive ro_ta [expr {$step_output / ($base_ta - $output_up_ta)}]]
+    dict set card ro_ta $ro_ta
+    dict set card vos_ta [expr {-$base_ta / $gm_ta + ($base_vin - $base_gate) / ($ro_ta * $gm_ta)}]
+    dict set card rfilt [positive rfilt $zsense_re]
+    dict set card cfilt [positive cfilt [expr {-1.0 / (2 * $pi * $frequency_filter * $zsense_im)}]]
+
+    # Shunt device, held gate
+    set i2_a [positive "shunt current" $base_shunt]
+    set vsg2_a [expr {$base_vout - $base_g}]
+    set gm2 [positive gm2 [expr {($shunt_down_shunt - $shunt_up_shunt) / ($shunt_up_g - $shunt_down_g)}]]
+    dict set card i2_0 $i2_a
+    dict set card vsg2_0 $vsg2_a
+    dict set card gm2_0 $gm2
+    dict set card n2 [power_law_exponent $i2_a $vsg2_a $gm2 [positive "shunt current at the second point" $shunt_second_shunt] \
+        [expr {$shunt_second_vout - $shunt_second_g}]]
+    dict set card gds2 [positive gds2 [expr {($rail_up_shunt - $rail_down_shunt) / ($rail_up_vout - $rail_down_vout) - $gm2}]]
+
+    # Diodes, and the sense ratio through the sense diode's current
+    set iref 10e-6
+    set gmd [positive gmd [expr {0.2e-6 / ($ref_up_ref - $ref_down_ref)}]]
+    dict set card iref_0 $iref
+    dict set card vref_0 $base_ref
+    dict set card gmd $gmd
+    set sense_current [expr {$iref * exp(($base_sense - $base_ref) * $gmd / $iref)}]
+    dict set card ratio [expr {$i2_a / $sense_current}]
+
+    # Shunt gate node
+    set cgs2 [positive cgs2 [expr {$g_rail_im / $omega}]]
+    dict set card cg [positive cg [expr {$yg_im / $omega - $cgs2}]]
+    dict set card cgs2 $cgs2
+
+    # Clamp, with the OTA pulling G up
+    dict set card iclamp [positive iclamp $clamp_shunt]
+    dict set card gclamp [positive gclamp [expr {2 * $step_clamp / ($clamp_up_g - $clamp_down_g)}]]
+
+    # OTA
+    dict set card gm_ota [positive gm_ota [expr {($fb_down_ota - $fb_up_ota) / ($fb_up_fb - $fb_down_fb)}]]
+    dict set card ro_ota [positive ro_ota [expr {$step_output / ($ota_down_ota - $base_ota)}]]
+    dict set card fp_ota [pole_frequency {*}$ota]
+    dict set card iota_max [expr {min([positive "OTA source current" $fb_low_ota], [positive "OTA sink current" [expr {-$fb_high_ota}]])}]
+    set idle_sense_current [expr {$iref * exp(($idle_sense - $base_ref) * $gmd / $iref)}]
+    dict set card iq_ota [positive iq_ota [expr {$idle_rail - $idle_shunt - $idle_sense_current}]]
+
+    # Divider and rail
+    dict set card rdiv [positive rdiv [expr {$base_vout / $divider_current}]]
+    dict set card beta [positive beta [expr {$divider_fb / $base_vout}]]
+    dict set card cout [positive cout [expr {$rail_im / $omega - [dict get $card cx] - $cgs2}]]
+
+    # Block figures beside the card
+    set extra [dict create gm1_high $gm1_b vsg1_high $vsg_b y1_high_re $high_y1_re y1_high_im $high_y1_im \
+        yin_re $yin_re yin_im $yin_im sense_current $sense_current]
+    return [list $card $extra]
+}
+
+# Write the card as one .model line with continuation lines
+proc characterise::card_text {card} {
+    variable card_order
+    set lines [list ".model alphashunt_card alphashunt ("]
+    foreach name $card_order {
+        if {![dict exists $card $name]} {
+            measure::fail "the card has no $name"
+        }
+        lappend lines [format "+ %s=%.9g" $name [dict get $card $name]]
+    }
+    lappend lines "+ )"
+    return [join $lines \n]\n
 }
