@@ -181,8 +181,8 @@ proc characterise::crossover_voltage {card} {
         set pole [expr {$gm2_0 / $cout}]
     }
 
-    # Solve w^2 (1 + w^2 / p^2) = a^2 for w
-    set square [expr {0.5 * $pole * $pole * (sqrt(1 + 4 * $unity * $unity / ($pole * $pole)) - 1)}]
+    # Solve w^2 (1 + w^2 / p^2) = a^2 for w, in the form that keeps its digits for a far pole
+    set square [expr {2 * $unity * $unity / (sqrt(1 + 4 * $unity * $unity / ($pole * $pole)) + 1)}]
     return [expr {sqrt($square) / (2 * $pi)}]
 }
 
@@ -343,10 +343,15 @@ proc characterise::model_names {} {
     return {top_vout top_vin top_input top_load psr_1mhz emission_1mhz emission_10mhz}
 }
 
-# Deck of the model in the same front end
-proc characterise::model_deck {title head card_path} {
+# Deck of the model in the same front end.
+# Its operating point starts from the transistors' rail and input, and 1 Tohm goes from every node
+# to ground, because from zero the model's SENSE node has no conductance and the operating point
+# fails over to a transient op (seen at ff_hot_3v0 and ss_cold_5v5).
+proc characterise::model_deck {title head card_path vout vin} {
     return "$head.include \"$card_path\"
 NREG VIN VOUT VREF IREF 0 alphashunt_card
+.nodeset v(VOUT)=[format %.9g $vout] v(VIN)=[format %.9g $vin]
+.option rshunt=1e12
 
 .save v(VOUT) v(VIN) i(VSUP) i(VLOAD)
 .control

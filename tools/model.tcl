@@ -133,7 +133,7 @@ measure::main model {
 
     # Model in the same front end
     set head [characterise::deck_head "alphashunt model at $corner" [list $header $frontend] $conditions]
-    set listing [run_deck $folder model [characterise::model_deck model $head $card_path]]
+    set listing [run_deck $folder model [characterise::model_deck model $head $card_path [dict get $top top_vout] [dict get $top top_vin]]]
     set warnings [characterise::card_warnings $listing alphashunt_card]
     if {[llength $warnings] > 0} {
         measure::fail "ngspice warned about the card: [lindex $warnings 0] (see [file join $folder model.log])"
