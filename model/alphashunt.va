@@ -79,6 +79,15 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         end
     endfunction
 
+    // Smooth step from 0 to 1 over a few widths around x = 0
+    analog function real smooth_step;
+        input x, width;
+        real x, width;
+        begin
+            smooth_step = 0.5 * (1 + tanh(0.5 * x / width));
+        end
+    endfunction
+
     // Current i0 at vsg0 with slope gm0; the 1 fV floor keeps pow away from zero
     analog function real power_law;
         input vsg, i0, vsg0, gm0, n, width;
@@ -90,22 +99,31 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         end
     endfunction
 
-    real i1, g1, e_ta, ita, i2, gm2_clamp, x_clamp, e_ota, iota;
+    real gmin, vsg1, vsg2, v_sense, v_ref, vt_diode, v_critical, i1, g1, e_ta, steer_ta, i2, gm2_clamp, x_clamp, e_ota, steer_ota;
 
     analog begin
+        gmin = $simparam("gmin", 1e-12);
+
         // source
-        i1 = power_law(V(VIN, GATE), i1_0, vsg1_0, gm1_0, n1, vsmooth);
+        vsg1 = $limit(V(VIN, GATE), "fetlim", vsg1_0 - n1 * i1_0 / gm1_0);
+        i1 = power_law(vsg1, i1_0, vsg1_0, gm1_0, n1, vsmooth);
         g1 = g1_0 * pow(i1 / i1_0, q1);
-        I(VIN, VOUT) <+ i1 + g1 * V(VIN, VOUT) + cx * ddt(V(VIN, VOUT));
+
+        // Stop the source as the rail reaches the input, so no current flows uphill
+        I(VIN, VOUT) <+ i1 * smooth_step(V(VIN, VOUT), vsmooth) + g1 * V(VIN, VOUT) + cx * ddt(V(VIN, VOUT));
         I(GATE, VIN) <+ cdec * ddt(V(GATE, VIN));
         I(GATE, GND) <+ cp * ddt(V(GATE, GND));
         I(VIN, GND) <+ iq_vin + cin * ddt(V(VIN, GND));
 
-        // TA1, a logistic with limits ita_source and ita_sink and slope gm_ta at zero error
+        // TA1
+        // The error steers a differential pair: ita_source times the share into GATE less
+        // ita_sink times the rest, which is zero at zero error with slope gm_ta there. Each
+        // side fades out as GATE reaches its rail, so the gate stays within the supply.
         e_ta = V(SENSE_FILTERED, IREF) - vos_ta;
-        ita = (ita_source + ita_sink) * 0.5 * (1 + tanh(0.5 * (gm_ta * e_ta * (ita_source + ita_sink)
-              / (ita_source * ita_sink) - ln(ita_source / ita_sink)))) - ita_sink;
-        I(GND, GATE) <+ ita;
+        steer_ta = smooth_step(gm_ta * e_ta * (ita_source + ita_sink) / (ita_source * ita_sink)
+                   - ln(ita_source / ita_sink), 1);
+        I(GND, GATE) <+ ita_source * steer_ta * smooth_step(V(VIN, GATE), vsmooth)
+                        - ita_sink * (1 - steer_ta) * smooth_step(V(GATE, GND), vsmooth);
         I(GATE, VIN) <+ V(GATE, VIN) / ro_ta;
 
         // TA1 input filter
@@ -113,11 +131,23 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         I(SENSE_FILTERED, GND) <+ cfilt * ddt(V(SENSE_FILTERED, GND));
 
         // shunt and sense
-        i2 = power_law(V(VOUT, G), i2_0, vsg2_0, gm2_0, n2, vsmooth);
+        vsg2 = $limit(V(VOUT, G), "fetlim", vsg2_0 - n2 * i2_0 / gm2_0);
+        i2 = power_law(vsg2, i2_0, vsg2_0, gm2_0, n2, vsmooth);
         I(VOUT, GND) <+ i2 + gds2 * V(VOUT, GND);
         I(VOUT, SENSE) <+ i2 / ratio;
-        I(SENSE, GND) <+ iref_0 * safe_exp(V(SENSE, GND) * gmd / iref_0 - vref_0 * gmd / iref_0);
-        I(IREF, GND) <+ iref_0 * safe_exp(V(IREF, GND) * gmd / iref_0 - vref_0 * gmd / iref_0);
+        vt_diode = iref_0 / gmd;
+        v_critical = vt_diode * (ln(vt_diode / (`M_SQRT2 * iref_0)) + vref_0 / vt_diode);
+        v_sense = $limit(V(SENSE, GND), "pnjlim", vt_diode, v_critical);
+        v_ref = $limit(V(IREF, GND), "pnjlim", vt_diode, v_critical);
+        I(SENSE, GND) <+ iref_0 * safe_exp((v_sense - vref_0) / vt_diode);
+        I(IREF, GND) <+ iref_0 * safe_exp((v_ref - vref_0) / vt_diode);
+
+        // Shunt each diode and the gates with the simulator's gmin, because a diode far below
+        // its knee and a saturated transconductor leave their nodes floating during Newton steps
+        I(SENSE, GND) <+ gmin * V(SENSE, GND);
+        I(IREF, GND) <+ gmin * V(IREF, GND);
+        I(GATE, GND) <+ gmin * V(GATE, GND);
+        I(G, GND) <+ gmin * V(G, GND);
         I(G, GND) <+ cg * ddt(V(G, GND));
         I(G, VOUT) <+ cgs2 * ddt(V(G, VOUT));
 
@@ -131,8 +161,9 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         // OTA, with its lag as a unit conductance and capacitance on OTA_LAG
         e_ota = V(VREF, GND) - V(FB, GND) - vos_ota;
         I(OTA_LAG, GND) <+ V(OTA_LAG, GND) - e_ota + ddt(V(OTA_LAG, GND)) / (2 * `M_PI * fp_ota);
-        iota = iota_max * tanh(gm_ota * V(OTA_LAG, GND) / iota_max);
-        I(GND, G) <+ iota;
+        steer_ota = smooth_step(2 * gm_ota * V(OTA_LAG, GND) / iota_max, 1);
+        I(GND, G) <+ iota_max * (steer_ota * smooth_step(V(VOUT, G), vsmooth)
+                     - (1 - steer_ota) * smooth_step(V(G, GND), vsmooth));
         I(G, GND) <+ V(G, GND) / ro_ota;
         I(VOUT, GND) <+ iq_ota;
 
