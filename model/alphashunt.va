@@ -45,7 +45,7 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
 
     // gate clamp
     parameter real iclamp = 50e-6 from (0:inf);
-    parameter real gclamp = 1e-3 from [0:inf);
+    parameter real gclamp = 1.5e-3 from [0:inf);
 
     // voltage-loop OTA
     parameter real gm_ota = 120e-6 from [0:inf);

@@ -1,3 +1,2 @@
-* Model card whose TA1 and OTA limits show as DC voltages: unequal TA1 limits, low output
-* resistances, and no clamp on G
-.model alphashunt_card alphashunt (ita_source=1.5e-6 ita_sink=0.5e-6 ro_ta=100e3 ro_ota=100e3 gclamp=0)
+* Model card with unequal TA1 limits and no clamp on G, so that each limit shows alone
+.model alphashunt_card alphashunt (ita_source=1.5e-6 ita_sink=0.5e-6 gclamp=0)
