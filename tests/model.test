@@ -319,10 +319,17 @@ foreach card {default typical} {
 # Rejection and emission against the loop equations
 
 foreach card {default typical} {
-    set ac_figures($card) [run_model model_ac.sp model_card_$card.inc {
+    # Run once for the tests below, and let each of them fail if the run did
+    set ac_failed($card) [catch {run_model model_ac.sp model_card_$card.inc {
         light_vsg1 light_psr_1mhz light_psr_100mhz light_emission_1mhz
-        heavy_vsg1 heavy_psr_1mhz heavy_psr_100mhz heavy_emission_1mhz}]
-    puts "$card card: [join [lmap {name value} $ac_figures($card) {format "%s %.2f" $name $value}] ", "]"
+        heavy_vsg1 heavy_psr_1mhz heavy_psr_100mhz heavy_emission_1mhz}} ac_figures($card)]
+    test model-ac-run-$card "the $card card's rejection and emission deck runs" -body {
+        if {$ac_failed($card)} {
+            return $ac_figures($card)
+        }
+        puts "$card card: [join [lmap {name value} $ac_figures($card) {format "%s %.2f" $name $value}] ", "]"
+        return ok
+    } -result ok
 
     foreach {load iload} {light 1e-3 heavy 5e-3} {
         set op($card,$load) [operating_point [set ${card}_card] 3.6 $iload]
