@@ -99,7 +99,9 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         end
     endfunction
 
-    real gmin, vsg1, vsg2, v_sense, v_ref, vt_diode, v_critical, i1, g1, e_ta, steer_ta, i2, gm2_clamp, x_clamp, e_ota, steer_ota;
+    real gmin, vsg1, i1, g1, e_ta, steer_ta;
+    real vsg2, i2, vt_diode, v_critical, v_sense, v_ref;
+    real gm2_clamp, x_clamp, e_ota, steer_ota;
 
     analog begin
         gmin = $simparam("gmin", 1e-12);
@@ -141,6 +143,8 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         v_ref = $limit(V(IREF, GND), "pnjlim", vt_diode, v_critical);
         I(SENSE, GND) <+ iref_0 * safe_exp((v_sense - vref_0) / vt_diode);
         I(IREF, GND) <+ iref_0 * safe_exp((v_ref - vref_0) / vt_diode);
+        I(G, GND) <+ cg * ddt(V(G, GND));
+        I(G, VOUT) <+ cgs2 * ddt(V(G, VOUT));
 
         // Shunt each diode and the gates with the simulator's gmin, because a diode far below
         // its knee and a saturated transconductor leave their nodes floating during Newton steps
@@ -148,8 +152,6 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         I(IREF, GND) <+ gmin * V(IREF, GND);
         I(GATE, GND) <+ gmin * V(GATE, GND);
         I(G, GND) <+ gmin * V(G, GND);
-        I(G, GND) <+ cg * ddt(V(G, GND));
-        I(G, VOUT) <+ cgs2 * ddt(V(G, VOUT));
 
         // clamp
         // Compare currents, not gate voltages: the shortfall is referred to the gate through

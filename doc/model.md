@@ -1,0 +1,82 @@
+# Model
+
+The Verilog-A model `alphashunt` (model/alphashunt.va) describes the whole regulator by the loop equations of the architecture. It has the transistor top level's ports, `VIN VOUT VREF IREF GND`, and six internal nodes: the source gate GATE, the shunt gate G, the sense diode's node SENSE, TA1's filtered input, the divider tap FB and the OTA's lag node. It simulates the records that are too long for the transistors, such as long sweeps. It starts from its operating point because the start-up circuit is not modelled.
+
+Build it with `make model`, which runs OpenVAF and writes build/model/alphashunt.osdi. To load it in ngspice 45, put these two lines in a `.spiceinit` in the run folder:
+
+    set num_threads=1
+    osdi /ABSOLUTE/PATH/build/model/alphashunt.osdi
+
+Place the regulator as `NREG VIN VOUT VREF IREF 0 alphashunt_card` and give the card as `.model alphashunt_card alphashunt (name=value ...)`. ngspice only warns about a misspelt parameter on the card, so you must scan the log for "unrecognized parameter" and treat it as a failure.
+
+## Equations
+
+The source carries i1 = i1_0 (softplus(vsg - vt1) / (vsg1_0 - vt1))^n1 from VIN to VOUT, with vsg = V(VIN) - V(GATE) and vt1 = vsg1_0 - n1 i1_0 / gm1_0, so that the current is i1_0 and its slope gm1_0 at the characterised point. Its output admittance is Y1 = g1 + s cx with g1 = g1_0 (i1 / i1_0)^q1. The supply also reaches the rail through GATE: cdec holds GATE to VIN and cp to ground, so M1 sees the share cp / (cdec + cp) of a supply disturbance and turns it into current through gm1. The source stops as VOUT reaches VIN.
+
+TA1 compares the filtered SENSE node with REF (the IREF port) and drives GATE. Its output is a steered pair that sources at most ita_source and sinks at most ita_sink, with slope gm_ta at zero error and output resistance ro_ta to VIN. A positive gm_ta raises GATE when SENSE is high. The current loop gain is
+
+    T_crl(s) = gm_ta gm1 / (s (cdec + cp) ratio gmd) / (1 + s rfilt cfilt)
+
+and the loop settles where the shunt current is ratio times the current into IREF.
+
+The shunt device M2 follows the same law as the source, with i2_0, vsg2_0, gm2_0 and n2, between VOUT and ground with its gate on G. The replica carries i2 / ratio from VOUT into the sense diode, and gds2 adds the conductance that M2 shows with G held. Both diodes carry iref_0 exp((V - vref_0) gmd / iref_0). CG and the OTA's output load G to ground (cg), and Cgs of M2 couples G to VOUT (cgs2).
+
+The OTA drives G with gm_ota (V(VREF) - V(FB) - vos_ota) through a single pole at fp_ota, limited smoothly to plus or minus iota_max, with ro_ota from G to ground. FB is beta V(VOUT), and the divider draws V(VOUT) / rdiv. The voltage loop gain and the rail's admittance are
+
+    T_vrl(s) = (gm_ota beta / (s cg)) (gm2 / (gm2 + s cout))
+    Y_out = gm2 (1 + gm_ota beta / (s cg)) + s cout
+
+where the model also carries the OTA's lag, ro_ota, cgs2, the replica's share of gm2, gds2 and the divider.
+
+The supply rejection at 1 MHz is set by the source's transadmittance against Y_out. The emission is about Y1 / (gm2 + Y1) plus T_crl / (1 + T_crl).
+
+The gate clamp compares the shunt current with iclamp. The shortfall, referred to the gate through gm2 at iclamp, drives a pull-down of transconductance gclamp on G, so that M2 keeps about iclamp when the OTA pulls G up. At the 250 uA point the pull-down carries a few nA.
+
+Each limit is smooth. Softplus and tanh have the width vsmooth, and TA1's and the OTA's outputs fade out as their gate reaches a supply rail. The model never switches on a voltage.
+
+## Parameters
+
+Every parameter is in SI units. A default is the architecture's budget figure where the architecture gives one, so the model regulates without a card. At the default card it holds VOUT at 1.80 V with VREF at 0.9 V and the shunt current at 250 uA with IREF at 10 uA, from 0 to 5 mA of load and from 3.0 V to 5.5 V of supply.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| i1_0, vsg1_0, gm1_0 | 1.35 mA, 1.25 V, 8 mS | Source current at the characterised point, VIN - V(GATE) there, and d i1 / d vsg there |
+| n1 | 2 | Exponent of the source law |
+| g1_0, q1 | 15 uS, 0.5 | Real part of Y1 at 1 MHz at i1_0, and its exponent in i1 |
+| cx | 0.6 pF | Im(Y1) / (2 pi 1 MHz), from VOUT to VIN |
+| cdec, cp | 50 pF, 0.3 pF | GATE to VIN (CDEC and Cgs of M1), GATE to ground |
+| iq_vin, cin | 12 uA, 50 pF | Other input current, and on-chip capacitance from VIN to ground |
+| gm_ta, ita_source, ita_sink | 6 uS, 1 uA, 1 uA | TA1's transconductance and its greatest output currents |
+| ro_ta, vos_ta | 1 Gohm, 0 V | TA1's output resistance to VIN, and its input offset |
+| rfilt, cfilt | 300 kohm, 1.8 pF | TA1's input filter |
+| i2_0, vsg2_0, gm2_0, n2 | 250 uA, 1.0 V, 5 mS, 2 | Shunt device, as for the source |
+| gds2 | 20 uS | Conductance of M2 with G held, beyond gm2 |
+| ratio | 25 | Sense ratio |
+| iref_0, vref_0, gmd | 10 uA, 0.5 V, 180 uS | Reference and sense diodes |
+| cg, cgs2 | 10 pF, 1.5 pF | G to ground, and G to VOUT |
+| iclamp, gclamp | 50 uA, 1.5 mS | Gate clamp |
+| gm_ota, ro_ota, fp_ota | 120 uS, 10 Mohm, 80 MHz | OTA transconductance, output resistance and lag |
+| iota_max, vos_ota, iq_ota | 10 uA, 0 V, 60 uA | OTA output limit, input offset and supply current |
+| rdiv, beta | 300 kohm, 0.5 | Divider |
+| cout | 100 pF | Every other capacitance from VOUT to ground |
+| vsmooth | 10 mV | Width of the smoothing |
+
+The architecture gives no figure for vsg1_0, vsg2_0, gds2, ro_ta, ro_ota, fp_ota, iq_vin, vref_0 and gclamp. Their defaults come from one operating point of the schematic at typical and 1 mA (vsg1_0, vsg2_0, gds2, vref_0) or from the cells (fp_ota from the OTA's fold pole, iq_vin from the cascode bias, TA1 and the start-up). ro_ta is ten times the least output resistance that TA1's cell allows, and ro_ota gives 56 dB of voltage-loop gain at DC. gclamp is set so that the clamp holds iclamp against the OTA's full pull-up.
+
+## Results at the default card
+
+These figures come from the test decks in tests/cases (`tclsh tests/model.test`), with an ideal supply behind 2 ohm and 2 nH at 3.6 V, VREF behind 10 kohm and an ideal IREF of 10 uA.
+
+| Figure | 1 mA | 5 mA |
+|---|---|---|
+| Supply rejection at 1 MHz | 39.2 dB | 33.2 dB |
+| Supply rejection at 100 MHz | 44.2 dB | 43.8 dB |
+| Emission at 1 MHz | -42.0 dB | -36.2 dB |
+
+Each figure agrees with the loop equations above, evaluated from the same card, within 0.3 dB.
+
+## Limits of the model
+
+The model takes one corner's parameters. It holds none of the kit's temperature or process laws, so you must characterise it again at every corner. The start-up circuit and its starvation guard are not modelled, and neither is the headroom of M1 and its cascode, apart from the source stopping at the rail. Noise and mismatch are not modelled.
+
+The operating point needs gmin stepping, which ngspice applies by itself. With a card far from the defaults, gmin stepping can fail and ngspice falls back to source stepping, which has converged in every case tried. A deck must fail when source stepping fails too. gds2 and g1 are plain conductances, so they add V(VOUT) gds2 and g1 (V(VIN) - V(VOUT)) to the DC currents, which the current loop does not sense.
