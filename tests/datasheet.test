@@ -147,6 +147,19 @@ test datasheet-core {the core's layout column marks its figure extracted, and a 
     cells [datasheet::tree_lines $core]
 } -result {{{Supply rejection of the drawn core (stretch)} {at least 30} 38 38.6 38.6 dB met extracted}}
 
+test datasheet-model-bench {the model bench's comparison is the model's, and its block simulations are the core's} -body {
+    set tree [file join $scratch model_bench]
+    file delete -force $tree
+    set extracted [make_folder $tree model tt_iload_0.001 extracted]
+    set schematic [make_folder $tree model ff_hot_iload_0.001 schematic]
+    set value [dict create where "tt iload=0.001" netlist schematic]
+    set other [dict create where "ff_hot iload=0.001" netlist schematic]
+    list [datasheet::value_source [file join $tree model] psr_1mhz_error_db $value] \
+        [datasheet::value_source [file join $tree model] emission_1mhz_model_db $other] \
+        [datasheet::value_source [file join $tree model] gm_ota_us $value] \
+        [datasheet::value_source [file join $tree model] gm_ota_us $other]
+} -result {model model extracted schematic}
+
 test datasheet-schematic-bench {a bench run on the schematic is marked so} -body {
     lassign [make_run [file join $scratch schematic]] regulator core
     foreach folder [glob -directory [file join $regulator psr] *] {

@@ -266,6 +266,7 @@ proc datasheet::join_rows {table specs values path} {
         }]
         dict set row name $name
         dict set row bench [regsub {\.[^.]*$} [dict get $spec figure] ""]
+        dict set row figure [regsub {^[^.]*\.} [dict get $spec figure] ""]
         dict set row stretch $stretch
         dict set row limits $limit
         dict set row values $own
@@ -344,9 +345,10 @@ proc datasheet::point_folders {bench_folder where} {
     return [list $folder]
 }
 
-# Tell where a value comes from: the model, the extracted core or the schematic
-proc datasheet::value_source {bench_folder value} {
-    if {[file tail $bench_folder] eq "model"} {
+# Tell where a value comes from: the model, the extracted core or the schematic. The model bench
+# also prints its block simulations of the core, which are the transistors' own figures.
+proc datasheet::value_source {bench_folder figure value} {
+    if {[file tail $bench_folder] eq "model" && [regexp {(^|_)(model|error)(_|$)} $figure]} {
         return model
     }
     if {[dict get $value netlist] eq "layout"} {
@@ -414,7 +416,7 @@ proc datasheet::characteristic {tree row} {
     set sources {}
     foreach {word value} [list least $least typical $typical greatest $greatest] {
         if {$value ne ""} {
-            dict set sources $word [value_source $bench_folder $value]
+            dict set sources $word [value_source $bench_folder [dict get $row figure] $value]
         }
     }
     set kinds [lsort -unique [dict values $sources]]
