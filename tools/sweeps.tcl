@@ -13,6 +13,9 @@ namespace eval sweeps {
     variable temperatures {-40 27 125}
     variable characterised_load 1e-3
 
+    # Load of the specification's rejection row
+    variable rated_load 1e-3
+
     # Loads of the model sweep, 0 to 5 mA in 0.1 mA steps, each at both load capacitances
     variable load_count 51
     variable load_step 1e-4
@@ -266,6 +269,7 @@ proc sweeps::point_name {corner vdd temp} {
 
 # Rows of the rejection or emission table, one for each point
 proc sweeps::figure_rows {records figure} {
+    variable rated_load
     variable psr_limit
     variable psr_stretch
     variable emission_limit
@@ -282,16 +286,34 @@ proc sweeps::figure_rows {records figure} {
     foreach record $records {
         set head [list [dict get $record corner] [format %.1f [dict get $record vdd]] [format %g [dict get $record temp]]]
         if {[dict get $record status] ne "swept"} {
-            lappend rows [concat $head {- - - - failed failed}]
+            lappend rows [concat $head {- - - - failed failed} [expr {$figure eq "psr" ? "-" : {}}]]
             continue
         }
         set chosen [worst [dict get $record points] $figure $kind]
         set value [dict get $chosen value]
-        lappend rows [concat $head [list [format %.2f $value] [format %.3g [expr {1e-6 * [dict get $chosen hz]}]] \
+        set row [concat $head [list [format %.2f $value] [format %.3g [expr {1e-6 * [dict get $chosen hz]}]] \
             [format %.1f [expr {1e3 * [dict get $chosen iload]}]] [format %g [expr {1e12 * [dict get $chosen cload]}]] \
             [judge $value $limit $kind] [judge $value $stretch $kind]]]
+
+        # Add the rejection at the specification's own load
+        if {$figure eq "psr"} {
+            lappend row [at_load [dict get $record points] psr $kind $rated_load]
+        }
+        lappend rows $row
     }
     return $rows
+}
+
+# Worst figure at one load over the capacitances, as text, or - when the sweep does not hold the load
+proc sweeps::at_load {points figure kind load} {
+    set chosen [lmap point $points {
+        if {abs([dict get $point iload] - $load) > 1e-9} continue
+        set point
+    }]
+    if {[llength $chosen] == 0} {
+        return -
+    }
+    return [format %.2f [dict get [worst $chosen $figure $kind] value]]
 }
 
 # Rows of the agreement table, one for each point
@@ -364,6 +386,7 @@ proc sweeps::overall {records figure kind} {
 
 # Write the record of the run
 proc sweeps::document_text {records run} {
+    variable rated_load
     variable psr_limit
     variable psr_stretch
     variable emission_limit
@@ -393,6 +416,20 @@ proc sweeps::document_text {records run} {
                 [expr {1e3 * $iload}] [expr {1e12 * $cload}]]
         }
     }
+    set rated ""
+    foreach record $records {
+        if {[dict get $record status] ne "swept"} {
+            continue
+        }
+        set value [at_load [dict get $record points] psr min $rated_load]
+        if {$value ne "-" && ($rated eq "" || $value < [lindex $rated 0])} {
+            set rated [list $value [point_name [dict get $record corner] [dict get $record vdd] [dict get $record temp]]]
+        }
+    }
+    if {$rated ne ""} {
+        lappend summary [format "At %g mA, the load of the specification's rejection row, the least rejection is %s dB,\
+            at %s." [expr {1e3 * $rated_load}] {*}$rated]
+    }
     set failures {}
     foreach record $failed {
         lappend failures [format "* %s: %s" [point_name [dict get $record corner] [dict get $record vdd] \
@@ -417,7 +454,7 @@ proc sweeps::document_text {records run} {
         [crossings::wrap "Every figure in this file comes from the model, with parameters from block simulations of\
             the extracted core at each point."] \
         "Method\n------" \
-        [crossings::wrap "The sign-off bench model characterises the core's blocks at each point with a 1 mA load\
+        [crossings::wrap "The sign-off bench named model characterises the core's blocks at each point with a 1 mA load\
             and writes the model's card. It also compares the model with the transistors at 1 MHz. The model is\
             then run alone on that card, behind the same front end as the benches (2 ohm and 2 nH in the supply,\
             the kit's NMOS load sink and MIM load capacitor, with the point's own models and temperature). For each\
@@ -425,12 +462,13 @@ proc sweeps::document_text {records run} {
             source to VOUT, and a second AC run gives the greatest ratio of supply current to load current from\
             1 MHz to 100 MHz. One ngspice run covers all the loads of a card."] \
         [crossings::wrap "Each table row gives the worst figure over the 102 loads of its point and the load,\
-            capacitance and frequency where it occurs. The specification asks for $psr_limit dB of rejection at\
+            capacitance and frequency where it occurs. The last column of the rejection table is the least rejection\
+            at 1 mA over both capacitances. The specification asks for $psr_limit dB of rejection at\
             1 mA and $emission_limit dB of emission at most from 0.1 to 5 mA, with stretch rows of $psr_stretch dB\
             and $emission_stretch dB. The sweeps hold those limits over every load. A stretch row gates nothing.\
             A point whose characterisation or sweep failed is listed as failed and counts as not met."] \
         "Supply rejection\n----------------" \
-        [crossings::table [concat $figure_header [list "$psr_limit dB" "$psr_stretch dB (stretch)"]] \
+        [crossings::table [concat $figure_header [list "$psr_limit dB" "$psr_stretch dB (stretch)" "At 1 mA (dB)"]] \
             [figure_rows $records psr]] \
         ".. image:: plots/sweep_psr.png" \
         "Emission\n--------" \
@@ -440,8 +478,8 @@ proc sweeps::document_text {records run} {
         "Model against transistors\n-------------------------" \
         [crossings::wrap "The characterisation bench runs the transistors and the model side by side at 1 mA and\
             0 pF. The specification asks for agreement on the rejection at 1 MHz within $agreement_limit dB."] \
-        [crossings::table {Corner {VIN (V)} {Temp (C)} {Transistors (dB)} {Model (dB)} {Difference (dB)} \
-            "$agreement_limit dB"} [agreement_rows $records]] \
+        [crossings::table [list Corner "VIN (V)" "Temp (C)" "Transistors (dB)" "Model (dB)" "Difference (dB)" \
+            "$agreement_limit dB"] [agreement_rows $records]] \
         "Result\n------" \
         [crossings::wrap "[join $summary { }] $verdict"]]
     if {[llength $failures] > 0} {
@@ -503,6 +541,7 @@ proc sweeps::plot {records figure title ylabel limit path} {
         "set xlabel \"load (mA)\"" \
         "set ylabel [plots::quoted $ylabel]" \
         "set xrange \[0:5\]" \
+        "set offsets 0, 0, graph 0.08, graph 0.08" \
         "plot [join $curves {, }]"] \n]
     plots::render $script $path
 }
@@ -576,6 +615,61 @@ proc sweeps::sweep_point {run_folder work osdi} {
     return $points
 }
 
+# Find each point's run folder by its header and sweep its card, keeping every failure
+proc sweeps::collect {out osdi} {
+    variable corners
+    variable supplies
+    variable temperatures
+    variable folder
+
+    # Name each run folder by its header
+    set found {}
+    foreach run_folder [lsort [glob -nocomplain -type d -directory [file normalize [file join $out spec model]] *]] {
+        if {[catch {read_header [file join $run_folder header.spice]} header]} {
+            puts "sweeps: $header"
+            continue
+        }
+        dict set found [point_name [dict get $header corner] [dict get $header vdd] [dict get $header temp]] $run_folder
+    }
+
+    # Sweep each point's card
+    set records {}
+    foreach corner $corners {
+        foreach vdd $supplies {
+            foreach temp $temperatures {
+                set name [point_name $corner $vdd $temp]
+                set record [dict create corner $corner vdd $vdd temp $temp status failed]
+                if {![dict exists $found $name]} {
+                    dict set record reason "the model bench left no run folder"
+                    puts "sweeps: $name failed, no run folder"
+                    lappend records $record
+                    continue
+                }
+                set run_folder [dict get $found $name]
+                if {[catch {characterise::listing_figures [slurp [file join $run_folder command.log]] \
+                        {psr_1mhz_transistors_db psr_1mhz_model_db psr_1mhz_error_db}} agreement] == 0} {
+                    dict set record agreement $agreement
+                }
+                set work [file join $folder runs [file tail $run_folder]]
+                if {[catch {sweep_point $run_folder $work $osdi} points]} {
+                    dict set record reason $points
+                    puts "sweeps: $name failed, $points"
+                } else {
+                    dict set record status swept
+                    dict set record points $points
+                    set psr [worst $points psr min]
+                    set emission [worst $points emission max]
+                    puts [format "sweeps: %s rejection %.2f dB at %.1f mA, emission %.2f dB at %.1f mA" $name \
+                        [dict get $psr value] [expr {1e3 * [dict get $psr iload]}] \
+                        [dict get $emission value] [expr {1e3 * [dict get $emission iload]}]]
+                }
+                lappend records $record
+            }
+        }
+    }
+    return $records
+}
+
 # Name the commit of the design and tools
 proc sweeps::commit {} {
     if {[catch {exec git rev-parse --short HEAD} head]} {
@@ -635,51 +729,8 @@ proc sweeps::main {argv} {
         measure::fail "[join $sim] exited with $status:\n[string trim $output]"
     }
 
-    # Find each point's run folder by its header
-    set found {}
-    foreach run_folder [lsort [glob -nocomplain -type d -directory [file join $out spec model] *]] {
-        if {[catch {read_header [file join $run_folder header.spice]} header]} {
-            puts "sweeps: $header"
-            continue
-        }
-        dict set found [point_name [dict get $header corner] [dict get $header vdd] [dict get $header temp]] $run_folder
-    }
-
-    # Sweep each card, keeping every failure
-    set records {}
-    foreach corner $corners {
-        foreach vdd $supplies {
-            foreach temp $temperatures {
-                set name [point_name $corner $vdd $temp]
-                set record [dict create corner $corner vdd $vdd temp $temp status failed]
-                if {![dict exists $found $name]} {
-                    dict set record reason "the model bench left no run folder"
-                    puts "sweeps: $name failed, no run folder"
-                    lappend records $record
-                    continue
-                }
-                set run_folder [dict get $found $name]
-                if {[catch {characterise::listing_figures [slurp [file join $run_folder command.log]] \
-                        {psr_1mhz_transistors_db psr_1mhz_model_db psr_1mhz_error_db}} agreement] == 0} {
-                    dict set record agreement $agreement
-                }
-                set work [file join $folder runs [file tail $run_folder]]
-                if {[catch {sweep_point $run_folder $work $osdi} points]} {
-                    dict set record reason $points
-                    puts "sweeps: $name failed, $points"
-                } else {
-                    dict set record status swept
-                    dict set record points $points
-                    set psr [worst $points psr min]
-                    set emission [worst $points emission max]
-                    puts [format "sweeps: %s rejection %.2f dB at %.1f mA, emission %.2f dB at %.1f mA" $name \
-                        [dict get $psr value] [expr {1e3 * [dict get $psr iload]}] \
-                        [dict get $emission value] [expr {1e3 * [dict get $emission iload]}]]
-                }
-                lappend records $record
-            }
-        }
-    }
+    # Sweep every card
+    set records [collect $out $osdi]
 
     # Draw the plots, then write the record, failures too
     set problems {}
