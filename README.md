@@ -114,6 +114,12 @@ LVS, extraction, psr and layout fault about 2 min.
 crossings of process, passives and supply that the five corners leave out, and
 records the result in doc/crossings.rst. It is not part of CI, takes about two
 minutes, and exits with an error when a case misses its limit.
+`make sweeps` characterises the model with the model bench at the tt, ss_cold
+and ff_hot processes, at four supplies and three temperatures, then sweeps
+each card over the load from 0 to 5 mA at 0 and 200 pF, and records the worst
+rejection and emission of each point in doc/sweeps.rst with two plots. It is
+not part of CI, takes about 9 minutes with `SWEEP_JOBS=4` (the default), and
+exits with an error when a limit misses.
 
 ## Core layout
 
