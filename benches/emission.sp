@@ -10,7 +10,8 @@ XDUT VIN VOUT VREF IREF 0 alphashunt
 alter IMIRROR ac = 1
 ac dec 20 1e5 100meg
 let emission = db(i(VSUP)/i(VLOAD))
-meas ac emission_max_db max emission from=1e6 to=100e6
+* start the window just below 1 MHz, because the sweep's 1 MHz point lands a rounding error under 1e6
+meas ac emission_max_db max emission from=0.99e6 to=100e6
 meas ac emission_1mhz_db find emission at=1e6
 meas ac emission_10mhz_db find emission at=10e6
 wrdata emission.txt emission

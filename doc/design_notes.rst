@@ -324,3 +324,15 @@ instead of 12:1), which lowers CLAMPGATE's impedance and the clamp's loop gain
 by about 3 dB. The extracted core then gives 53.6 degrees at ff_hot and
 ff_hot_3v0 and 56.3 degrees at tt, and the schematic 69.0 degrees at tt
 (``signoff sim signoff/alphashunt.toml clamp --corner CORNER``).
+
+Emission window missed its 1 MHz point
+--------------------------------------
+
+The emission bench took its greatest figure from 1 MHz to 100 MHz, but the
+AC sweep's 1 MHz point lands a rounding error below 1e6, so the measure
+started at the next point. Where emission falls with frequency, the figure was
+then about 0.8 dB low (-36.8 dB against the bench's own -36.0 dB at 1 MHz, tt,
+5 mA, 200 pF, on the extracted core). The sweeps on the model, which take the
+greatest of the whole vector from 1 MHz, showed the difference. The window now
+starts at 0.99 MHz, and the same run gives -36.0 dB
+(``signoff sim signoff/alphashunt.toml emission --corner tt``).
