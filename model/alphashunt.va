@@ -6,16 +6,23 @@
 module alphashunt(VIN, VOUT, VREF, IREF, GND);
     inout VIN, VOUT, VREF, IREF, GND;
     electrical VIN, VOUT, VREF, IREF, GND;
-    electrical GATE, G, SENSE, SENSE_FILTERED, FB, OTA_LAG;
+    electrical GATE, G, SENSE, SENSE_FILTERED, FB, OTA_LAG, LEAD;
 
     // source M1 with cascode and degeneration
     parameter real i1_0 = 1.35e-3 from (0:inf);
     parameter real vsg1_0 = 1.25 from (0:inf);
     parameter real gm1_0 = 8e-3 from (0:inf);
     parameter real n1 = 2 from [1:inf);
-    parameter real g1_0 = 15e-6 from [0:inf);
-    parameter real q1 = 0.5 from [0:inf);
-    parameter real cx = 0.6e-12 from [0:inf);
+    parameter real vin_0 = 3.6 from (0:inf);
+    parameter real vout_0 = 1.8 from (0:inf);
+    parameter real g1_0 = 0.32e-6;
+    parameter real q1 = 1.2 from [0:inf);
+    parameter real cx = 0.98e-12 from [0:inf);
+    parameter real g1_lead = 6.3e-6;
+    parameter real f1_lead = 60e3 from (0:inf);
+    parameter real gf_0 = 4e-6;
+    parameter real qf = 1.46;
+    parameter real cf = 0.54e-12 from [0:inf);
     parameter real cdec = 50e-12 from (0:inf);
     parameter real cp = 0.3e-12 from [0:inf);
     parameter real iq_vin = 12e-6 from [0:inf);
@@ -60,6 +67,7 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
     parameter real beta = 0.5 from (0:1];
     parameter real cout = 100e-12 from [0:inf);
     parameter real vsmooth = 0.01 from (0:inf);
+    parameter real gleak = 1e-9 from [0:inf);
 
     // Written as max plus a decaying log so that exp never overflows
     analog function real softplus;
@@ -99,7 +107,7 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         end
     endfunction
 
-    real gmin, vsg1, i1, g1, e_ta, steer_ta;
+    real gmin, vsg1, i1, g1, gf, e_ta, steer_ta;
     real vsg2, i2, vt_diode, v_critical, v_sense, v_ref;
     real gm2_clamp, x_clamp, e_ota, steer_ota;
 
@@ -110,9 +118,14 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         vsg1 = $limit(V(VIN, GATE), "fetlim", vsg1_0 - n1 * i1_0 / gm1_0);
         i1 = power_law(vsg1, i1_0, vsg1_0, gm1_0, n1, vsmooth);
         g1 = g1_0 * pow(i1 / i1_0, q1);
+        gf = gf_0 * pow(i1 / i1_0, qf);
 
-        // Stop the source as the rail reaches the input, so no current flows uphill
-        I(VIN, VOUT) <+ i1 * smooth_step(V(VIN, VOUT), vsmooth) + g1 * V(VIN, VOUT) + cx * ddt(V(VIN, VOUT));
+        // The cascode makes the source a two-port. VIN reaches the rail through gf and cf, and the
+        // rail sees g1, cx and the lead of the cascode's inner node. Stop the source as the rail
+        // reaches the input, so no current flows uphill.
+        I(VIN, VOUT) <+ (i1 + gf * (V(VIN, GND) - vin_0) - g1 * (V(VOUT, GND) - vout_0)) * smooth_step(V(VIN, VOUT), vsmooth)
+                        + cf * ddt(V(VIN, GND)) - cx * ddt(V(VOUT, GND)) - g1_lead * V(VOUT, LEAD);
+        I(LEAD, GND) <+ V(LEAD, VOUT) + ddt(V(LEAD, GND)) / (2 * `M_PI * f1_lead);
         I(GATE, VIN) <+ cdec * ddt(V(GATE, VIN));
         I(GATE, GND) <+ cp * ddt(V(GATE, GND));
         I(VIN, GND) <+ iq_vin + cin * ddt(V(VIN, GND));
@@ -135,7 +148,7 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         // shunt and sense
         vsg2 = $limit(V(VOUT, G), "fetlim", vsg2_0 - n2 * i2_0 / gm2_0);
         i2 = power_law(vsg2, i2_0, vsg2_0, gm2_0, n2, vsmooth);
-        I(VOUT, GND) <+ i2 + gds2 * V(VOUT, GND);
+        I(VOUT, GND) <+ i2 + gds2 * (V(VOUT, GND) - vout_0);
         I(VOUT, SENSE) <+ i2 / ratio;
         vt_diode = iref_0 / gmd;
         v_critical = vt_diode * (ln(vt_diode / (`M_SQRT2 * iref_0)) + vref_0 / vt_diode);
@@ -146,10 +159,11 @@ module alphashunt(VIN, VOUT, VREF, IREF, GND);
         I(G, GND) <+ cg * ddt(V(G, GND));
         I(G, VOUT) <+ cgs2 * ddt(V(G, VOUT));
 
-        // Shunt each diode and the gates with the simulator's gmin, because a diode far below
-        // its knee and a saturated transconductor leave their nodes floating during Newton steps
-        I(SENSE, GND) <+ gmin * V(SENSE, GND);
-        I(IREF, GND) <+ gmin * V(IREF, GND);
+        // Give each diode gleak, so that it conducts at 0 V and the operating point can start from
+        // zero, and shunt the gates with the simulator's gmin, because a saturated transconductor
+        // leaves its node floating during Newton steps
+        I(SENSE, GND) <+ gleak * V(SENSE, GND);
+        I(IREF, GND) <+ gleak * V(IREF, GND);
         I(GATE, GND) <+ gmin * V(GATE, GND);
         I(G, GND) <+ gmin * V(G, GND);
 

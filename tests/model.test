@@ -155,17 +155,18 @@ proc operating_point {p vdd iload} {
     dict with p {}
     set vout [expr {(0.9 - $vos_ota) / $beta}]
     set i2 [expr {$ratio * 10e-6 * exp($vos_ta * $gmd / $iref_0)}]
-    set rail [expr {$iload + $i2 * (1 + 1.0 / $ratio) + $gds2 * $vout + $iq_ota + $vout / $rdiv}]
+    set rail [expr {$iload + $i2 * (1 + 1.0 / $ratio) + $gds2 * ($vout - $vout_0) + $iq_ota + $vout / $rdiv}]
+    set vin [expr {$vdd - 2 * ($rail + $iq_vin)}]
     set i1 $rail
     for {set step 0} {$step < 50} {incr step} {
-        set vin [expr {$vdd - 2 * ($rail + $iq_vin)}]
-        set i1 [expr {$rail - $g1_0 * pow($i1 / $i1_0, $q1) * ($vin - $vout)}]
+        set i1 [expr {$rail - $gf_0 * pow($i1 / $i1_0, $qf) * ($vin - $vin_0) + $g1_0 * pow($i1 / $i1_0, $q1) * ($vout - $vout_0)}]
     }
     set vsg1 [law_vsg $i1_0 $vsg1_0 $gm1_0 $n1 $i1]
     set gm1 [expr {$gm1_0 * pow($i1 / $i1_0, 1 - 1.0 / $n1)}]
     set g1 [expr {$g1_0 * pow($i1 / $i1_0, $q1)}]
+    set gf [expr {$gf_0 * pow($i1 / $i1_0, $qf)}]
     set gm2 [expr {$gm2_0 * pow($i2 / $i2_0, 1 - 1.0 / $n2)}]
-    return [dict create vout $vout vin $vin i1 $i1 vsg1 $vsg1 gm1 $gm1 g1 $g1 i2 $i2 gm2 $gm2]
+    return [dict create vout $vout vin $vin input [expr {$rail + $iq_vin}] i1 $i1 vsg1 $vsg1 gm1 $gm1 g1 $g1 gf $gf i2 $i2 gm2 $gm2]
 }
 
 # Supply rejection and emission from the loop equations of the architecture (Budgets)
@@ -175,10 +176,11 @@ proc small_signal {p op frequency} {
     dict with op {}
     set w [expr {2 * $pi * $frequency}]
 
-    # source: Y1 from the rail, and from VIN with GATE's share of the disturbance
+    # source: Y1 from the rail with the cascode's lead, and from VIN with GATE's share of the disturbance
     set gate_load [list [expr {1.0 / $ro_ta}] [expr {$w * ($cdec + $cp)}]]
-    set y1 [list $g1 [expr {$w * $cx}]]
-    set y1_supply [complex_add $y1 [complex_divide [list 0 [expr {$gm1 * $w * $cp}]] $gate_load]]
+    set lead [complex_divide [list 0 [expr {$frequency / $f1_lead}]] [list 1 [expr {$frequency / $f1_lead}]]]
+    set y1 [complex_add [list $g1 [expr {$w * $cx}]] [complex_multiply [list $g1_lead 0] $lead]]
+    set y1_supply [complex_add [list $gf [expr {$w * $cf}]] [complex_divide [list 0 [expr {$gm1 * $w * $cp}]] $gate_load]]
 
     # rail: Y_out = gm2 (1 + T_vrl) + s C_out, with cgs2, the replica and the OTA's lag
     set lag [complex_divide {1 0} [list 1 [expr {$frequency / $fp_ota}]]]
@@ -316,6 +318,44 @@ foreach card {default typical} {
     } -result {}
 }
 
+# Input current
+
+foreach card {default typical} {
+    test model-input-$card "the $card card draws what the rail and the input's own branches need, within 0.5 uA" -body {
+        set p [set ${card}_card]
+        dict with p {}
+        set loads {nominal 1e-3 low_idle 0 low_full 5e-3 high_idle 0 high_full 5e-3}
+        set names {}
+        foreach {case load} $loads {
+            lappend names ${case}_vout ${case}_vsg2 ${case}_input
+        }
+        set figures [run_model model_op.sp model_card_$card.inc $names]
+        set problems {}
+        foreach {case load} $loads {
+            set vout [dict get $figures ${case}_vout]
+            set i2 [law_current $i2_0 $vsg2_0 $gm2_0 $n2 [dict get $figures ${case}_vsg2]]
+            set expected [expr {$load + $i2 * (1 + 1.0 / $ratio) + $gds2 * ($vout - $vout_0) + $iq_ota + $vout / $rdiv + $iq_vin}]
+            set simulated [dict get $figures ${case}_input]
+            if {abs($simulated - $expected) > 0.5e-6} {
+                lappend problems [format "%s: %.2f uA, expected %.2f uA" $case [expr {1e6 * $simulated}] [expr {1e6 * $expected}]]
+            }
+        }
+        join $problems "; "
+    } -result {}
+}
+
+# Operating point from zero with the cards of the corners where it once failed
+
+foreach {corner deck} {ss_cold_5v5 model_zero_5v5.sp ff_hot_3v0 model_zero_3v0.sp} {
+    test model-zero-$corner "the $corner card's operating point converges from zero to 1.8 V and the sense ratio's shunt current" -body {
+        set p [read_card [file join $cases model_card_$corner.inc] $defaults]
+        set figures [run_model $deck model_card_$corner.inc {zero_vout zero_input zero_vsg2}]
+        dict with p {}
+        set i2 [law_current $i2_0 $vsg2_0 $gm2_0 $n2 [dict get $figures zero_vsg2]]
+        list [within [dict get $figures zero_vout] 1.8 0.005] [near $i2 [expr {$ratio * 10e-6}] 0.02]
+    } -result {1 1}
+}
+
 # Rejection and emission against the loop equations
 
 foreach card {default typical} {
@@ -418,7 +458,7 @@ test model-clamp {with the OTA pulling G up and the rail held, M2 keeps about ic
     set figures [run_model model_clamp.sp model_card_default.inc {hold_current clamp_g source_gate}]
     dict with default_card {}
     set source_current [law_current $i1_0 $vsg1_0 $gm1_0 $n1 [dict get $figures source_gate]]
-    set i2 [expr {([dict get $figures hold_current] + $source_current - $gds2 * 1.8 - $iq_ota - 1.8 / $rdiv) / (1 + 1.0 / $ratio)}]
+    set i2 [expr {([dict get $figures hold_current] + $source_current - $gds2 * (1.8 - $vout_0) - $iq_ota - 1.8 / $rdiv) / (1 + 1.0 / $ratio)}]
     set expected [clamp_current $default_card 1.8 [expr {1.5 - $beta * 1.8}]]
     list [near $i2 $expected 0.03] [near $i2 $iclamp 0.25] [expr {$source_current < 1e-9}]
 } -result {1 1 1}

@@ -9,7 +9,8 @@ proc saved_figures {} {
     set top [characterise::listing_figures [read_file [file join $::cases model_top.log]] [characterise::top_names]]
     set block [characterise::listing_figures [read_file [file join $::cases model_blocks.log]] [characterise::block_names 1]]
     set ota [measure::read_wrdata [file join $::cases model_ota.txt] 1 complex]
-    return [list $top $block $ota]
+    set source [measure::read_wrdata [file join $::cases model_source_y1.txt] 1 complex]
+    return [list $top $block $ota $source]
 }
 
 proc rounded {value} {
@@ -50,6 +51,64 @@ test scaling-both-orders {the scaling exponent is the same from either end} -bod
 test scaling-negative {a negative conductance is refused} -body {
     characterise::scaling_exponent -1e-6 1e-3 2e-6 4e-3
 } -returnCodes error -result {value_a must be positive, not -1e-6}
+
+# Lead of the source's output admittance
+
+# Sweep of g + g_lead s tau / (1 + s tau) + s c over ten points a decade from 100 Hz to 10 MHz
+proc lead_sweep {g g_lead f_lead c} {
+    set frequencies {}
+    set values {}
+    for {set step 0} {$step <= 50} {incr step} {
+        set frequency [expr {100 * 10 ** ($step / 10.0)}]
+        set x [expr {$frequency / $f_lead}]
+        lappend frequencies $frequency
+        lappend values [list [expr {$g + $g_lead * $x * $x / (1 + $x * $x)}] \
+            [expr {$g_lead * $x / (1 + $x * $x) + 2 * acos(-1) * $frequency * $c}]]
+    }
+    return [list $frequencies $values]
+}
+
+proc rounded_fit {fit} {
+    lmap name {g g_lead f_lead c} {format %.3g [dict get $fit $name]}
+}
+
+test lead-known {a lead of 10 uS at 70 kHz over 2 uS and 1.2 pF is found from its sweep} -body {
+    rounded_fit [characterise::lead_fit {*}[lead_sweep 2e-6 10e-6 70e3 1.2e-12] 2e-6 1e6 1e7]
+} -result {2e-06 1e-05 7e+04 1.2e-12}
+
+test lead-near {a lead at 400 kHz is found within 2 %} -body {
+    set fit [characterise::lead_fit {*}[lead_sweep 0.5e-6 12e-6 400e3 1e-12] 0.5e-6 1e6 1e7]
+    list [near [dict get $fit f_lead] 400e3 0.02] [near [dict get $fit g_lead] 12e-6 0.02] [near [dict get $fit c] 1e-12 0.02]
+} -result {1 1 1}
+
+test lead-value-at {the sweep's value between two points is interpolated in log frequency} -body {
+    lmap part [characterise::value_at {1e5 1e6 1e7} {{1 10} {3 20} {5 40}} [expr {sqrt(10) * 1e6}]] {format %.4g $part}
+} -result {4 30}
+
+test lead-beyond {a frequency beyond the sweep fails} -body {
+    characterise::value_at {1e5 1e6} {{1 10} {3 20}} 1e7
+} -returnCodes error -result {the sweep does not reach 1e+07 Hz}
+
+test lead-no-rise {a DC conductance above the real part at 1 MHz gives no lead} -body {
+    characterise::lead_fit {*}[lead_sweep 2e-6 10e-6 70e3 1.2e-12] 20e-6 1e6 1e7
+} -returnCodes error -match glob -result {the real part at 1e+06 Hz is not above the DC conductance 2e-05}
+
+test lead-late {a real part that steps up just below 1 MHz is no lead} -body {
+    lassign [lead_sweep 2e-6 0 70e3 1.2e-12] frequencies values
+    set values [lmap frequency $frequencies value $values {
+        list [expr {[lindex $value 0] + ($frequency > 0.9e6 ? 10e-6 : 0)}] [lindex $value 1]
+    }]
+    characterise::lead_fit $frequencies $values 2e-6 1e6 1e7
+} -returnCodes error -match glob -result {the real part reaches half its rise at*too close to 1e+06 Hz for a lead}
+
+test lead-short {a sweep that starts above the lead is refused} -body {
+    lassign [lead_sweep 2e-6 10e-6 70e3 1.2e-12] frequencies values
+    characterise::lead_fit [lrange $frequencies 30 end] [lrange $values 30 end] 2e-6 1e6 1e7
+} -returnCodes error -match glob -result {the real part stays above half its rise down to*}
+
+test lead-empty {an empty sweep is refused} -body {
+    characterise::lead_fit {} {} 0 1e6 1e7
+} -returnCodes error -result {the source admittance needs at least three frequencies}
 
 # Crossovers from a card
 
@@ -129,29 +188,63 @@ test card-clean {a clean listing has no warning} -body {
 
 # The saved listings are the figure lines of one run of the bench at tt, 1 mA, on the extracted core
 test derive-card {the saved listings give the card's known values} -body {
-    lassign [saved_figures] top block ota
-    lassign [characterise::derive_card $top $block $ota] card extra
-    lmap name {i1_0 gm1_0 n1 g1_0 cdec cp gm_ta i2_0 gm2_0 cg gm_ota fp_ota rdiv cout} {
+    lassign [saved_figures] top block ota source
+    lassign [characterise::derive_card $top $block $ota $source] card extra
+    lmap name {i1_0 gm1_0 n1 vin_0 vout_0 g1_0 g1_lead f1_lead cx gf_0 cf cdec cp gm_ta i2_0 gm2_0 cg gm_ota fp_ota rdiv cout} {
         rounded [dict get $card $name]
     }
-} -result {0.00142 0.01058 1.909 6.614e-06 6.949e-11 1.266e-13 8.253e-06 0.000264 0.004258 1.156e-11 0.0001243 3.253e+07 3.056e+05 1.074e-10}
+} -result {0.00142 0.01058 1.909 3.597 1.8 3.237e-07 6.312e-06 5.94e+04 9.799e-13 3.963e-06 5.469e-13 6.947e-11 1.429e-13 8.253e-06 0.000264 0.004258 1.156e-11 0.0001243 3.253e+07 3.056e+05 1.074e-10}
+
+test derive-gate-split {GATE's capacitance is split by how closely GATE follows VIN at the top level} -body {
+    lassign [saved_figures] top block ota source
+    dict set top top_follow 0.99
+    set card [lindex [characterise::derive_card $top $block $ota $source] 0]
+    set total [expr {[dict get $block ygate_im] / (2 * acos(-1) * 1e6)}]
+    list [rounded [expr {[dict get $card cp] / $total}]] [rounded [expr {[dict get $card cdec] / $total}]]
+} -result {0.01 0.99}
+
+test derive-gate-missing {a top-level listing without GATE's share fails} -body {
+    lassign [saved_figures] top block ota source
+    dict unset top top_follow
+    characterise::derive_card $top $block $ota $source
+} -returnCodes error -result {no figure top_follow}
+
+test derive-gate-beyond {GATE that follows VIN by more than 1 is refused} -body {
+    lassign [saved_figures] top block ota source
+    dict set top top_follow 1.2
+    characterise::derive_card $top $block $ota $source
+} -returnCodes error -result {GATE follows VIN by 1.2 (top_follow), not between 0 and 1}
+
+test derive-forward {the forward conductance is what VIN drives into the held rail beyond the gate's share} -body {
+    lassign [saved_figures] top block ota source
+    set card [lindex [characterise::derive_card $top $block $ota $source] 0]
+    set share [expr {[dict get $card gm1_0] * (1 - [dict get $block follow_re])}]
+    dict set block yin_re [expr {$share + 5e-6}]
+    rounded [dict get [lindex [characterise::derive_card $top $block $ota $source] 0] gf_0]
+} -result 5e-06
+
+test derive-forward-sign {a supply drive that the gate's share outweighs is refused} -body {
+    lassign [saved_figures] top block ota source
+    dict set block yin_re 1e-6
+    characterise::derive_card $top $block $ota $source
+} -returnCodes error -match glob -result {forward conductance is -*, not positive}
 
 test derive-iota-orders {the OTA limit is the smaller side, whichever it is} -body {
-    lassign [saved_figures] top block ota
+    lassign [saved_figures] top block ota source
     set result {}
     foreach {low high} {8e-6 -12e-6 12e-6 -8e-6} {
         dict set block fb_low_ota $low
         dict set block fb_high_ota $high
-        lappend result [rounded [dict get [lindex [characterise::derive_card $top $block $ota] 0] iota_max]]
+        lappend result [rounded [dict get [lindex [characterise::derive_card $top $block $ota $source] 0] iota_max]]
     }
     set result
 } -result {8e-06 8e-06}
 
 test derive-sign {a TA1 of the wrong sign is refused} -body {
-    lassign [saved_figures] top block ota
+    lassign [saved_figures] top block ota source
     dict set block ta_up_ta [expr {-[dict get $block ta_up_ta]}]
     dict set block ta_down_ta [expr {-[dict get $block ta_down_ta]}]
-    characterise::derive_card $top $block $ota
+    characterise::derive_card $top $block $ota $source
 } -returnCodes error -match glob -result {gm_ta is -*, not positive}
 
 test derive-missing {a block listing with a figure missing fails} -body {
@@ -160,10 +253,10 @@ test derive-missing {a block listing with a figure missing fails} -body {
 } -returnCodes error -result {the listing holds no value of yg_im}
 
 test card-text {the card lists every parameter once} -body {
-    lassign [saved_figures] top block ota
-    set text [characterise::card_text [lindex [characterise::derive_card $top $block $ota] 0]]
+    lassign [saved_figures] top block ota source
+    set text [characterise::card_text [lindex [characterise::derive_card $top $block $ota $source] 0]]
     list [lindex [split $text \n] 0] [regexp -all -line {^\+ \w+=} $text] [regexp -all -line {^\+ gm_ota=} $text]
-} -result {{.model alphashunt_card alphashunt (} 39 1}
+} -result {{.model alphashunt_card alphashunt (} 46 1}
 
 test difference-orders {the rejection error is the same in both orders} -body {
     list [characterise::difference 44.5 42.0] [characterise::difference 42.0 44.5]

@@ -21,6 +21,7 @@ namespace eval characterise {
 
     # Frequencies of the admittance and filter measurements
     variable frequency 1e6
+    variable frequency_upper 1e7
     variable frequency_filter 2e5
 
     # Vectors printed at every operating point of the block deck
@@ -31,7 +32,7 @@ namespace eval characterise {
 
     # Parameters in the order of the card
     variable card_order {
-        i1_0 vsg1_0 gm1_0 n1 g1_0 q1 cx cdec cp iq_vin cin
+        i1_0 vsg1_0 gm1_0 n1 vin_0 vout_0 g1_0 q1 cx g1_lead f1_lead gf_0 qf cf cdec cp iq_vin cin
         gm_ta ita_source ita_sink ro_ta vos_ta rfilt cfilt
         i2_0 vsg2_0 gm2_0 n2 gds2 ratio iref_0 vref_0 gmd cg cgs2 iclamp gclamp
         gm_ota ro_ota fp_ota iota_max iq_ota rdiv beta cout
@@ -145,6 +146,82 @@ proc characterise::scaling_exponent {value_a current_a value_b current_b} {
         measure::fail "the two currents of the scaling law coincide"
     }
     return [expr {log($value_b / $value_a) / log($current_b / $current_a)}]
+}
+
+# Complex value of a sweep at one frequency, interpolated in log frequency
+proc characterise::value_at {frequencies values frequency} {
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set low [lindex $frequencies $index-1]
+        set high [lindex $frequencies $index]
+        if {$low <= $frequency * (1 + 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+            set result {}
+            foreach part {0 1} {
+                lappend result [measure::interpolate [expr {log10($low)}] [lindex $values $index-1 $part] \
+                    [expr {log10($high)}] [lindex $values $index $part] [expr {log10($frequency)}]]
+            }
+            return $result
+        }
+    }
+    measure::fail [format "the sweep does not reach %.4g Hz" $frequency]
+}
+
+# Fit Y1 = g + g_lead s tau / (1 + s tau) + s c to the source's output admittance, swept as
+# {frequencies values} with each value {real imaginary}, and g its conductance at DC. The lead's
+# frequency comes from where the real part has risen half as far as at frequency_a, g_lead from
+# the real part at frequency_a, and c from the imaginary part at frequency_b, so the fit is exact
+# at DC and there.
+proc characterise::lead_fit {frequencies values g frequency_a frequency_b} {
+    variable pi
+    if {[llength $frequencies] < 3 || [llength $frequencies] != [llength $values]} {
+        measure::fail "the source admittance needs at least three frequencies"
+    }
+    if {!($frequency_a > 0 && $frequency_b > $frequency_a)} {
+        measure::fail "the lead fit needs two rising positive frequencies"
+    }
+    set admittance_a [value_at $frequencies $values $frequency_a]
+    set admittance_b [value_at $frequencies $values $frequency_b]
+    set rise_a [expr {[lindex $admittance_a 0] - $g}]
+    if {!($rise_a > 0)} {
+        measure::fail [format "the real part at %.4g Hz is not above the DC conductance %.6g" $frequency_a $g]
+    }
+
+    # Half rise, found downward from frequency_a and interpolated in log frequency
+    set half ""
+    set above [expr {[lindex $admittance_a 0] - $g}]
+    set frequency_above $frequency_a
+    for {set index [expr {[llength $frequencies] - 1}]} {$index >= 0} {incr index -1} {
+        set frequency [lindex $frequencies $index]
+        if {$frequency >= $frequency_a} {
+            continue
+        }
+        set rise [expr {[lindex $values $index 0] - $g}]
+        if {$rise < $rise_a / 2} {
+            set half [expr {10 ** [measure::interpolate $rise [expr {log10($frequency)}] \
+                $above [expr {log10($frequency_above)}] [expr {$rise_a / 2}]]}]
+            break
+        }
+        set above $rise
+        set frequency_above $frequency
+    }
+    if {$half eq ""} {
+        measure::fail [format "the real part stays above half its rise down to %.4g Hz" [lindex $frequencies 0]]
+    }
+    if {$half > $frequency_a / sqrt(2)} {
+        measure::fail [format "the real part reaches half its rise at %.4g Hz, too close to %.4g Hz for a lead" \
+            $half $frequency_a]
+    }
+
+    # Single-pole lead through the half point: (fh/fl)^2 = (m - 2) / m with m = (fa/fh)^2
+    set m [expr {($frequency_a / $half) ** 2}]
+    set f_lead [expr {$half / sqrt(($m - 2) / $m)}]
+    set x_a [expr {$frequency_a / $f_lead}]
+    set x_b [expr {$frequency_b / $f_lead}]
+    set g_lead [expr {$rise_a * (1 + $x_a * $x_a) / ($x_a * $x_a)}]
+    set c [expr {([lindex $admittance_b 1] - $g_lead * $x_b / (1 + $x_b * $x_b)) / (2 * $pi * $frequency_b)}]
+    if {!($c > 0)} {
+        measure::fail [format "the lead fit gives a capacitance of %.6g, not positive" $c]
+    }
+    return [dict create g $g g_lead $g_lead f_lead $f_lead c $c]
 }
 
 # Crossover of the current loop, T = gm_ta gm1 / (s C_gate N gmd)
@@ -322,6 +399,8 @@ alter VSUP ac = 1
 ac dec 20 1e5 1e8
 let psr = -db(v(VOUT))
 meas ac psr_1mhz find psr at=1e6
+let follow = real(v(xdut.gate)/v(VIN))
+meas ac top_follow find follow at=1e6
 alter VSUP ac = 0
 
 * supply current over load current
@@ -337,22 +416,22 @@ meas ac emission_10mhz find emission at=1e7
 
 # Names that the top-level and model decks print
 proc characterise::top_names {} {
-    return {top_vout top_vin top_gate top_g top_fb top_sense top_ref top_input top_load psr_1mhz emission_1mhz emission_10mhz}
+    return {top_vout top_vin top_gate top_g top_fb top_sense top_ref top_input top_load psr_1mhz top_follow emission_1mhz emission_10mhz}
 }
 proc characterise::model_names {} {
     return {top_vout top_vin top_input top_load psr_1mhz emission_1mhz emission_10mhz}
 }
 
-# Deck of the model in the same front end.
-# Its operating point starts from the transistors' rail and input, and 1 Tohm goes from every node
-# to ground, because from zero the model's SENSE node has no conductance and the operating point
-# fails over to a transient op (seen at ff_hot_3v0 and ss_cold_5v5).
-proc characterise::model_deck {title head card_path vout vin} {
+# Deck of the model in the same front end, its operating point solved from zero unless a rail and
+# input to start from are given
+proc characterise::model_deck {title head card_path {vout ""} {vin ""}} {
+    set nodeset ""
+    if {$vout ne "" && $vin ne ""} {
+        set nodeset [format ".nodeset v(VOUT)=%.9g v(VIN)=%.9g\n" $vout $vin]
+    }
     return "$head.include \"$card_path\"
 NREG VIN VOUT VREF IREF 0 alphashunt_card
-.nodeset v(VOUT)=[format %.9g $vout] v(VIN)=[format %.9g $vin]
-.option rshunt=1e12
-
+$nodeset
 .save v(VOUT) v(VIN) i(VSUP) i(VLOAD)
 .control
 * operating point
@@ -427,7 +506,7 @@ wrdata loop_current.txt tv ti
 
 # Deck of the core's blocks, held at the regulator's operating point. The operating point is a
 # dict of vdd, vout, gate, g and fb; units is a list of MIM unit sizes {width length}.
-proc characterise::block_deck {title head operating units ota_path} {
+proc characterise::block_deck {title head operating units ota_path source_path} {
     variable source_high
     variable step_gate
     variable step_ta
@@ -439,6 +518,7 @@ proc characterise::block_deck {title head operating units ota_path} {
     variable drive_fb
     variable step_shunt_gate
     variable frequency
+    variable frequency_upper
     variable frequency_filter
     dict with operating {}
 
@@ -500,6 +580,9 @@ XDIVIDER dvout dfb 0 divider
 [join $unit_lines \n]
 
 .control
+* Print ten digits, because the source's DC conductance moves the pin current by nA
+set numdgt=10
+
 * pin current with M1 off
 alter VGATE dc = [format %.12g $vdd]
 op
@@ -520,6 +603,9 @@ alter VHOLD ac = 1
 ac lin 1 $frequency $frequency
 [prints [concat {y1_re real(-i(VPIN)) y1_im imag(-i(VPIN)) rail_re real(-i(VHOLD)) rail_im imag(-i(VHOLD))
     g_rail_im imag(i(VG))} $unit_prints]]
+ac dec 5 1e4 $frequency_upper
+let y1 = -i(VPIN)
+wrdata $source_path y1
 alter VHOLD ac = 0
 
 * supply drive, rail held
@@ -601,6 +687,10 @@ alter VHOLD ac = 1
 ac lin 1 $frequency $frequency
 [prints {high_y1_re real(-i(VPIN)) high_y1_im imag(-i(VPIN))}]
 alter VHOLD ac = 0
+alter VSUP ac = 1
+ac lin 1 $frequency $frequency
+[prints {high_follow_re real(v(GATE)/v(VIN)) high_yin_re real(i(VHOLD)/v(VIN)) high_yin_im imag(i(VHOLD)/v(VIN))}]
+alter VSUP ac = 0
 alter VGATE dc = \$gate_high_up
 op
 [point_prints high_up]
@@ -705,8 +795,9 @@ proc characterise::point_prints {prefix} {
 # Names that the block deck prints
 proc characterise::block_names {unit_count} {
     variable point_vectors
-    set names {divider_current divider_fb y1_re y1_im rail_re rail_im g_rail_im follow_re follow_im
-        yin_re yin_im yvin_re yvin_im ygate_im yg_im zsense_re zsense_im high_y1_re high_y1_im}
+    set names {divider_current divider_fb y1_re y1_im rail_re rail_im g_rail_im
+        follow_re follow_im yin_re yin_im yvin_re yvin_im ygate_im yg_im zsense_re zsense_im
+        high_y1_re high_y1_im high_follow_re high_yin_re high_yin_im}
     for {set index 1} {$index <= $unit_count} {incr index} {
         lappend names unit${index}_im
     }
@@ -739,19 +830,20 @@ proc characterise::positive {name value} {
 # Derive the card from the top level's operating point and the block deck's figures. The OTA's
 # transconductance over frequency comes as {frequencies values}, the MIM unit capacitances as a
 # list in the order of the block deck's units.
-proc characterise::derive_card {top block ota} {
+proc characterise::derive_card {top block ota source} {
     variable pi
     variable source_high
     variable step_ta
     variable step_output
     variable step_clamp
     variable frequency
+    variable frequency_upper
     variable frequency_filter
     set omega [expr {2 * $pi * $frequency}]
     foreach name [dict keys $block] {
         set $name [dict get $block $name]
     }
-    foreach name {top_input} {
+    foreach name {top_input top_follow} {
         set $name [take $top $name]
     }
 
@@ -771,22 +863,42 @@ proc characterise::derive_card {top block ota} {
     dict set card vsg1_0 $vsg_a
     dict set card gm1_0 $gm1_a
     dict set card n1 [power_law_exponent $i1_a $vsg_a $gm1_a $i1_b $vsg_b]
-    dict set card g1_0 [positive "real part of Y1" $y1_re]
-    dict set card q1 [scaling_exponent $y1_re $i1_a [positive "real part of Y1 at the second point" $high_y1_re] $i1_b]
-    dict set card cx [positive cx [expr {$y1_im / $omega}]]
 
-    # Gate node, split by how closely GATE follows VIN
+    # Source seen from the rail, with the lead of the cascode's inner node
+    dict set card vin_0 $base_vin
+    dict set card vout_0 $base_vout
+    set g1_dc [expr {($rail_down_pin - $rail_up_pin) / ($rail_up_vout - $rail_down_vout)}]
+    set lead [lead_fit {*}$source $g1_dc $frequency $frequency_upper]
+    lassign [value_at {*}$source $frequency_upper] y1_upper_re y1_upper_im
+    dict set card g1_0 [dict get $lead g]
+    dict set card q1 [scaling_exponent [positive "real part of Y1" $y1_re] $i1_a \
+        [positive "real part of Y1 at the second point" $high_y1_re] $i1_b]
+    dict set card cx [dict get $lead c]
+    dict set card g1_lead [dict get $lead g_lead]
+    dict set card f1_lead [dict get $lead f_lead]
+
+    # Gate node, split by how closely GATE follows VIN in the whole regulator. The start-up and the
+    # wires load GATE by a tenth of cp, so the core alone would give too small a share.
     set gate_total [positive "capacitance on GATE" [expr {$ygate_im / $omega}]]
-    if {!($follow_re > 0 && $follow_re < 1)} {
-        measure::fail [format "GATE follows VIN by %.6g, not between 0 and 1" $follow_re]
+    foreach {name value} [list top_follow $top_follow follow_re $follow_re high_follow_re $high_follow_re] {
+        if {!($value > 0 && $value < 1)} {
+            measure::fail [format "GATE follows VIN by %.6g (%s), not between 0 and 1" $value $name]
+        }
     }
-    dict set card cdec [expr {$follow_re * $gate_total}]
-    dict set card cp [expr {(1 - $follow_re) * $gate_total}]
+    dict set card cdec [expr {$top_follow * $gate_total}]
+    dict set card cp [expr {(1 - $top_follow) * $gate_total}]
+
+    # Source seen from VIN with the rail held, beyond the gate's share
+    set gf_a [positive "forward conductance" [expr {$yin_re - $gm1_a * (1 - $follow_re)}]]
+    set gf_b [positive "forward conductance at the second point" [expr {$high_yin_re - $gm1_b * (1 - $high_follow_re)}]]
+    dict set card gf_0 $gf_a
+    dict set card qf [scaling_exponent $gf_a $i1_a $gf_b $i1_b]
+    dict set card cf [positive cf [expr {$yin_im / $omega}]]
 
     # Input current besides M1, with what the top level draws beyond the core
     dict set card iq_vin [positive iq_vin [expr {$idle_pin + $top_input - $base_pin}]]
     set series [expr {[dict get $card cdec] * [dict get $card cp] / $gate_total}]
-    dict set card cin [positive cin [expr {$yvin_im / $omega - [dict get $card cx] - $series}]]
+    dict set card cin [positive cin [expr {($yvin_im - $yin_im) / $omega - $series}]]
 
     # TA1
     set gm_ta [positive gm_ta [expr {($ta_up_ta - $ta_down_ta) / (2 * $step_ta)}]]
@@ -839,11 +951,12 @@ proc characterise::derive_card {top block ota} {
     # Divider and rail
     dict set card rdiv [positive rdiv [expr {$base_vout / $divider_current}]]
     dict set card beta [positive beta [expr {$divider_fb / $base_vout}]]
-    dict set card cout [positive cout [expr {$rail_im / $omega - [dict get $card cx] - $cgs2}]]
+    dict set card cout [positive cout [expr {($rail_im - $y1_im) / $omega - $cgs2}]]
 
     # Block figures beside the card
     set extra [dict create gm1_high $gm1_b vsg1_high $vsg_b y1_high_re $high_y1_re y1_high_im $high_y1_im \
-        yin_re $yin_re yin_im $yin_im sense_current $sense_current]
+        y1_re $y1_re y1_im $y1_im y1_upper_re $y1_upper_re y1_upper_im $y1_upper_im \
+        yin_re $yin_re yin_im $yin_im gf_high $gf_b sense_current $sense_current]
     return [list $card $extra]
 }
 

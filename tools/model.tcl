@@ -108,9 +108,11 @@ measure::main model {
     set head [characterise::deck_head "alphashunt blocks for the model at $corner" [list $header $netlist] \
         [list vdd $vdd iload $iload]]
     set ota_path [file join $folder ota_gm.txt]
-    set listing [run_deck $folder blocks [characterise::block_deck blocks $head $operating_point $sizes $ota_path]]
+    set source_path [file join $folder source_y1.txt]
+    set listing [run_deck $folder blocks [characterise::block_deck blocks $head $operating_point $sizes $ota_path $source_path]]
     set block [figures_of $folder blocks $listing [characterise::block_names [llength $sizes]]]
-    lassign [characterise::derive_card $top $block [measure::read_wrdata $ota_path 1 complex]] card extra
+    lassign [characterise::derive_card $top $block [measure::read_wrdata $ota_path 1 complex] \
+        [measure::read_wrdata $source_path 1 complex]] card extra
 
     # Read the MIM capacitance of each capacitor from the netlist
     set omega [expr {2 * $characterise::pi * $characterise::frequency}]
@@ -133,7 +135,7 @@ measure::main model {
 
     # Model in the same front end
     set head [characterise::deck_head "alphashunt model at $corner" [list $header $frontend] $conditions]
-    set listing [run_deck $folder model [characterise::model_deck model $head $card_path [dict get $top top_vout] [dict get $top top_vin]]]
+    set listing [run_deck $folder model [characterise::model_deck model $head $card_path]]
     set warnings [characterise::card_warnings $listing alphashunt_card]
     if {[llength $warnings] > 0} {
         measure::fail "ngspice warned about the card: [lindex $warnings 0] (see [file join $folder model.log])"
@@ -145,9 +147,14 @@ measure::main model {
     foreach {name value} [list \
             i1_ma [expr {1e3 * [dict get $card i1_0]}] vsg1_v [dict get $card vsg1_0] \
             gm1_ms [expr {1e3 * [dict get $card gm1_0]}] gm1_5mA35_ms [expr {1e3 * [dict get $extra gm1_high]}] \
-            n1 [dict get $card n1] y1_1mhz_us [expr {1e6 * hypot([dict get $card g1_0], $omega * [dict get $card cx])}] \
-            g1_us [expr {1e6 * [dict get $card g1_0]}] g1_5mA35_us [expr {1e6 * [dict get $extra y1_high_re]}] q1 [dict get $card q1] \
-            cx_pf [expr {1e12 * [dict get $card cx]}] cdec_pf [expr {1e12 * [dict get $card cdec]}] \
+            n1 [dict get $card n1] y1_1mhz_us [expr {1e6 * hypot([dict get $extra y1_re], [dict get $extra y1_im])}] \
+            y1_10mhz_us [expr {1e6 * hypot([dict get $extra y1_upper_re], [dict get $extra y1_upper_im])}] \
+            g1_us [expr {1e6 * [dict get $card g1_0]}] y1_re_us [expr {1e6 * [dict get $extra y1_re]}] \
+            y1_re_5mA35_us [expr {1e6 * [dict get $extra y1_high_re]}] q1 [dict get $card q1] \
+            cx_pf [expr {1e12 * [dict get $card cx]}] g1_lead_us [expr {1e6 * [dict get $card g1_lead]}] \
+            f1_lead_mhz [expr {1e-6 * [dict get $card f1_lead]}] gf_us [expr {1e6 * [dict get $card gf_0]}] \
+            gf_5mA35_us [expr {1e6 * [dict get $extra gf_high]}] qf [dict get $card qf] \
+            cf_pf [expr {1e12 * [dict get $card cf]}] cdec_pf [expr {1e12 * [dict get $card cdec]}] \
             cdec_mim_pf [expr {1e12 * [dict get $mim cdec]}] cp_pf [expr {1e12 * [dict get $card cp]}] \
             cin_pf [expr {1e12 * [dict get $card cin]}] iq_vin_ua [expr {1e6 * [dict get $card iq_vin]}] \
             yin_1mhz_us [expr {1e6 * hypot([dict get $extra yin_re], [dict get $extra yin_im])}] \

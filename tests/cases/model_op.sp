@@ -17,7 +17,8 @@ let nominal_vout = v(VOUT)
 let nominal_vin = v(VIN)
 let nominal_gate = v(nreg#gate)
 let nominal_vsg2 = v(VOUT) - v(nreg#g)
-print nominal_vout nominal_vin nominal_gate nominal_vsg2
+let nominal_input = -i(VSUP)
+print nominal_vout nominal_vin nominal_gate nominal_vsg2 nominal_input
 
 alter VSUP dc = 3.0
 alter ILOAD dc = 0
@@ -26,7 +27,8 @@ let low_idle_vout = v(VOUT)
 let low_idle_vin = v(VIN)
 let low_idle_gate = v(nreg#gate)
 let low_idle_vsg2 = v(VOUT) - v(nreg#g)
-print low_idle_vout low_idle_vin low_idle_gate low_idle_vsg2
+let low_idle_input = -i(VSUP)
+print low_idle_vout low_idle_vin low_idle_gate low_idle_vsg2 low_idle_input
 
 alter ILOAD dc = 5m
 op
@@ -34,7 +36,8 @@ let low_full_vout = v(VOUT)
 let low_full_vin = v(VIN)
 let low_full_gate = v(nreg#gate)
 let low_full_vsg2 = v(VOUT) - v(nreg#g)
-print low_full_vout low_full_vin low_full_gate low_full_vsg2
+let low_full_input = -i(VSUP)
+print low_full_vout low_full_vin low_full_gate low_full_vsg2 low_full_input
 
 alter VSUP dc = 5.5
 alter ILOAD dc = 0
@@ -43,7 +46,8 @@ let high_idle_vout = v(VOUT)
 let high_idle_vin = v(VIN)
 let high_idle_gate = v(nreg#gate)
 let high_idle_vsg2 = v(VOUT) - v(nreg#g)
-print high_idle_vout high_idle_vin high_idle_gate high_idle_vsg2
+let high_idle_input = -i(VSUP)
+print high_idle_vout high_idle_vin high_idle_gate high_idle_vsg2 high_idle_input
 
 alter ILOAD dc = 5m
 op
@@ -51,6 +55,7 @@ let high_full_vout = v(VOUT)
 let high_full_vin = v(VIN)
 let high_full_gate = v(nreg#gate)
 let high_full_vsg2 = v(VOUT) - v(nreg#g)
-print high_full_vout high_full_vin high_full_gate high_full_vsg2
+let high_full_input = -i(VSUP)
+print high_full_vout high_full_vin high_full_gate high_full_vsg2 high_full_input
 .endc
 .end
