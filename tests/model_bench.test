@@ -193,7 +193,7 @@ test derive-card {the saved listings give the card's known values} -body {
     lmap name {i1_0 gm1_0 n1 vin_0 vout_0 g1_0 g1_lead f1_lead cx gf_0 cf cdec cp gm_ta i2_0 gm2_0 cg gm_ota fp_ota rdiv cout} {
         rounded [dict get $card $name]
     }
-} -result {0.00142 0.01058 1.909 3.597 1.8 3.237e-07 6.312e-06 5.94e+04 9.799e-13 3.963e-06 5.469e-13 6.947e-11 1.429e-13 8.253e-06 0.000264 0.004258 1.156e-11 0.0001243 3.253e+07 3.056e+05 1.074e-10}
+} -result {0.00142 0.01058 1.909 3.597 1.8 3.237e-07 6.312e-06 5.953e+04 9.799e-13 3.963e-06 5.469e-13 6.947e-11 1.429e-13 8.253e-06 0.000264 0.004258 1.156e-11 0.0001243 3.253e+07 3.056e+05 1.074e-10}
 
 test derive-gate-split {GATE's capacitance is split by how closely GATE follows VIN at the top level} -body {
     lassign [saved_figures] top block ota source

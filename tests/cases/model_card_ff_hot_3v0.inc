@@ -8,9 +8,9 @@
 + vout_0=1.799662
 + g1_0=1.39436e-06
 + q1=1.11410218
-+ cx=1.1646932e-12
-+ g1_lead=1.48200213e-05
-+ f1_lead=61590.9397
++ cx=1.16469157e-12
++ g1_lead=1.48201462e-05
++ f1_lead=61659.5506
 + gf_0=5.45275519e-06
 + qf=1.67099137
 + cf=1.19796758e-12

@@ -8,9 +8,9 @@
 + vout_0=1.80008
 + g1_0=9.60000005e-10
 + q1=1.1398651
-+ cx=8.9111112e-13
-+ g1_lead=4.71461926e-06
-+ f1_lead=68902.8216
++ cx=8.91107386e-13
++ g1_lead=4.71493916e-06
++ f1_lead=69395.784
 + gf_0=3.52786061e-06
 + qf=1.27794214
 + cf=4.90393783e-13

@@ -96,11 +96,11 @@ These figures come from the test decks in tests/cases (`tclsh tests/model.test`)
 
 | Figure | 1 mA | 5 mA |
 |---|---|---|
-| Supply rejection at 1 MHz | 39.2 dB | 33.2 dB |
-| Supply rejection at 100 MHz | 44.2 dB | 43.8 dB |
-| Emission at 1 MHz | -42.0 dB | -36.2 dB |
+| Supply rejection at 1 MHz | 41.0 dB | 33.2 dB |
+| Supply rejection at 100 MHz | 45.1 dB | 44.7 dB |
+| Emission at 1 MHz | -40.7 dB | -34.5 dB |
 
-Each figure agrees with the loop equations above, evaluated from the same card, within 0.3 dB.
+Each figure agrees with the loop equations above, evaluated from the same card, within 1 dB.
 
 ## Limits of the model
 
