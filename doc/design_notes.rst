@@ -336,3 +336,34 @@ then about 0.8 dB low (-36.8 dB against the bench's own -36.0 dB at 1 MHz, tt,
 greatest of the whole vector from 1 MHz, showed the difference. The window now
 starts at 0.99 MHz, and the same run gives -36.0 dB
 (``signoff sim signoff/alphashunt.toml emission --corner tt``).
+
+Model against the transistors
+-----------------------------
+
+The first model carried the supply into the rail through the source's output
+admittance Y1 and the gate's share cp / (cdec + cp) of the disturbance. With
+its card from the model bench's block simulations it matched the transistors'
+rejection at 1 MHz within 0.15 dB to 0.37 dB at tt, ff_hot and ss_cold_5v5,
+but missed by 1.42 dB at ss_cold and 2.03 dB at ff_hot_3v0, inside the 3 dB
+limit yet with little margin. In the cascoded source the output conductance
+and the gate term partly cancel, so the path from VIN into the held rail
+(31.3 + j7.5 uS at ff_hot_3v0) is not Y1 plus gm1 times the gate's share
+(about 42 uS). The source is now a two-port with its own measured path from
+the supply, and cp is split by how closely GATE follows VIN in the whole
+regulator, where the start-up and the wire loads add about a tenth to it. The
+model's imaginary part of Y1 at 1 MHz was also not all capacitance, because
+Y1's real part still rises there. A lead term now takes it, which brought the
+emission at 10 MHz within 0.1 dB at every corner (it was up to 4.2 dB off).
+The rejection at 1 MHz then agrees within 0.13 dB to 0.28 dB at the five
+corners (``signoff sim signoff/alphashunt.toml model --corner CORNER``). The
+emission at 1 MHz still differs by 0.8 dB to 2.7 dB. TA1 lags about 60
+degrees more at 1 MHz in the transistors than in the model, as if it had a
+pole near 650 kHz. A measured lag on TA1 moved ss_cold by only 0.26 dB and
+took tt 1.27 dB off, so it was not kept, and the cause is open.
+
+The first model also carried its source and shunt conductances across the
+whole supply and rail voltage, which set its input current 34 uA to 75 uA
+high, and its operating point needed the transistors' rail as a nodeset. Both
+conductances now act about the characterised voltages, and each diode
+conducts 1 nS at 0 V, so the operating point converges from zero at every
+corner and the input current agrees within 4 uA.
