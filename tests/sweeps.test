@@ -199,7 +199,7 @@ test document-record {the record says it is generated, names the model, and keep
         [regexp -line {^ff_hot\s+3\.0\s+125\s+-\s+-\s+-\s+-\s+failed\s+failed$} $text] \
         [regexp -line {^\* ff_hot 3\.0 V 125 C: the bench wrote no card$} $text] \
         [string match "*At 1 mA, the load of the specification's rejection row, the least rejection is 38.50 dB, at tt 3.6 V 27 C.*" $flat] \
-        [string match "*1 cases did not meet their limits or could not be measured: ff_hot 3.0 V 125 C (the bench wrote no card).*" $flat]
+        [string match "*1 case did not meet their limits or could not be measured: ff_hot 3.0 V 125 C (the bench wrote no card).*" $flat]
 } -result {1 1 1 1 1 1 1}
 
 # Deck against the benches' own measures

@@ -405,7 +405,7 @@ proc sweeps::document_text {records run} {
         set verdict "Every point met the rejection and emission limits, and the model agreed with the transistors\
             within $agreement_limit dB at every point."
     } else {
-        set verdict "[llength $missed] cases did not meet their limits or could not be measured: [join $missed {, }]."
+        set verdict "[llength $missed] [expr {[llength $missed] == 1 ? "case" : "cases"}] did not meet their limits or could not be measured: [join $missed {, }]."
     }
     set summary {}
     foreach {figure kind label} {psr min "The least rejection" emission max "The greatest emission"} {
@@ -753,7 +753,7 @@ proc sweeps::main {argv} {
 
     set missed [concat [misses $records] $problems]
     if {[llength $missed] > 0} {
-        measure::fail "[llength $missed] cases did not meet their limits or could not run: [join $missed {; }]"
+        measure::fail "[llength $missed] [expr {[llength $missed] == 1 ? "case" : "cases"}] did not meet their limits or could not run: [join $missed {; }]"
     }
     puts "sweeps: all [llength $records] points met their limits"
 }
