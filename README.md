@@ -36,8 +36,8 @@ oriented ISR design, section 3.1.
 
 ## Results
 
-The figures below come from CI's run of a6767b2 with signoff 1.6c (the same
-circuit and layout as 1fe2f53), which CI repeats on every landing. The
+The figures below come from CI's run of 5ba46ce with signoff 1.6c, which CI
+repeats on every landing. The
 regulator's rows are from `signoff run signoff/alphashunt.toml` over the five
 corners (tt, ss_cold, ff_hot, ss_cold_5v5, ff_hot_3v0). In that configuration
 the core (source, current_gm, shunt, voltage_ota and output_cap) is simulated
@@ -58,14 +58,14 @@ and conditions of its row.
 | Output, 3 sigma of 30 mismatch samples | 1.728 V to 1.872 V | 1.7848 V to 1.8170 V | ff_hot, ss_cold | extracted core |
 | Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB | 38.8 dB | ff_hot_3v0 | extracted core |
 | Supply rejection, drawn core's own configuration | at least 30 dB | 38.8 dB | ff_hot_3v0 | extracted core |
-| Emission, 1 MHz to 100 MHz | at most -20 dB | -29.8 dB | ff_hot_3v0, 5 mA, 200 pF | extracted core |
+| Emission, 1 MHz to 100 MHz | at most -20 dB | -29.6 dB | ff_hot_3v0, 5 mA, 200 pF | extracted core |
 | Voltage loop phase margin | at least 45 deg | 64.4 deg | tt, 0.1 mA, 200 pF | extracted core |
 | Current loop phase margin | at least 60 deg | 64.9 deg | ff_hot, 5 mA, 200 pF | extracted core |
 | Current loop crossover | at most 100 kHz | 70.6 kHz | ff_hot, 5 mA, 200 pF | extracted core |
 | 150 uA load step, 2 ns edges | at most 150 mV | 53 mV | ff_hot, 0 mA | extracted core |
 | Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.0002 % | ss_cold | extracted core |
 | Input current at zero load | at most 700 uA | 332 uA | tt | extracted core |
-| Model against transistors, rejection at 1 MHz | at most 3 dB | not measured, open | | model |
+| Model against transistors, rejection at 1 MHz, 1 mA | at most 3 dB | 0.28 dB | ss_cold | model and extracted core |
 | Output peak at start-up (own row) | at most 1.95 V | 1.836 V | tt, 5 mA, 200 pF | extracted core |
 | Output at the end of start-up (own row) | at least 1.728 V | 1.7997 V | ff_hot | extracted core |
 | Voltage loop gain at 1 Hz (own row) | at least 40 dB | 61.9 dB | ss_cold | extracted core |
@@ -82,16 +82,24 @@ and conditions of its row.
 | Vsd margin of M1 and of M1C (own rows) | at least 0 V | 0.108 V and 0.211 V | ff_hot_3v0 | extracted core |
 | Margin of the 1.8 V devices against 1.95 V (own row) | at least 0 V | 0.150 V | ss_cold | extracted core |
 | Margin of the 5 V devices against 5.5 V (own row) | at least 0 V | 0.7 mV | ff_hot | extracted core |
+| OTA transconductance, block simulation at 1 mA (own row) | at least 80 uS | 103 uS | ff_hot, ff_hot_3v0 | extracted core |
 
-Three rows are open and stand in `signoff/pending` with their figures. The
-model row is not measured, because the model is not built yet. The source's
-output admittance misses at the 3.0 V corners, and the least shunt current on
-the ramp misses under mismatch. The design notes record the attempts made on
-both. The stretch row for emission (-26 dB) is met, and the one for
-rejection (40 dB) is missed at 38.8 dB. The regulator's configuration ends
-SIGNOFF OPEN and the core's configuration ends SIGNOFF PASS. The crossings
-of process, passives and supply that the corners leave out are in
-doc/crossings.rst, where every case meets its limit.
+Two rows are open and stand in `signoff/pending` with their figures. The
+source's output admittance misses at the 3.0 V corners, and the least shunt
+current on the ramp misses under mismatch. The design notes record the
+attempts made on both. Every part of the specification is built, so the list
+holds no other item. The stretch row for emission (-26 dB) is met, and the one
+for rejection (40 dB) is missed at 38.8 dB. The crossings of process, passives
+and supply that the corners leave out are in doc/crossings.rst, where every
+case meets its limit. doc/datasheet.md gives every row with its least,
+typical and greatest figure and its source, and the model's comparison.
+
+The two sign-off commands and their verdicts in that run:
+
+| Command | Verdict |
+|---|---|
+| `signoff run signoff/alphashunt.toml` | SIGNOFF OPEN: 39 rows, 37 met, the two open rows above failed and are on the list; both planted faults caught |
+| `signoff run signoff/alphashunt_core.toml` | SIGNOFF PASS: DRC, LVS, extraction, the core's rejection row and the layout fault |
 
 ## Running it
 
@@ -105,11 +113,11 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
 
 `make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the regulator. CI (`bash .ci/run`)
-runs the tests, builds the layout and runs both configurations whole. On a
-clean clone at a6767b2, with the regulator's rows on the extracted core, it
-took 19 min on 8 cores (167 passed, 0 failed), of which the regulator's 38
-rows over five corners and mismatch took about 17 min and the core's DRC,
-LVS, extraction, psr and layout fault about 2 min.
+runs the tests, builds the layout and the model, and runs both
+configurations whole. On a clean clone at 5ba46ce it took 21 min 24 s on 8
+cores (324 passed, 0 failed), of which the regulator's 39 rows over five
+corners and mismatch took about 18 min, its two planted faults 75 s, and the
+core's DRC, LVS, extraction, psr and layout fault about 2 min.
 `make crossings` runs the psr, emission, step and loop benches once at the
 crossings of process, passives and supply that the five corners leave out, and
 records the result in doc/crossings.rst. It is not part of CI, takes about two
@@ -118,8 +126,12 @@ minutes, and exits with an error when a case misses its limit.
 and ff_hot processes, at four supplies and three temperatures, then sweeps
 each card over the load from 0 to 5 mA at 0 and 200 pF, and records the worst
 rejection and emission of each point in doc/sweeps.rst with two plots. It is
-not part of CI, takes about 9 minutes with `SWEEP_JOBS=4` (the default), and
-exits with an error when a limit misses.
+not part of CI, took 5.8 minutes with `SWEEP_JOBS=8` at 23a05e0, and exits
+with an error when a limit misses (there, one point at 5 mA, which the
+datasheet describes).
+`make model` compiles the Verilog-A model with OpenVAF, and `make datasheet
+RUN="CI run at COMMIT"` writes the datasheet's table from a whole sign-off run
+in build/.
 
 ## Core layout
 
@@ -167,7 +179,7 @@ Results of `signoff run signoff/alphashunt_core.toml`:
 | DRC, KLayout deck and Magic | no violation |
 | LVS | match, 14 ports |
 | Area | 160,220 um2, over the 0.12 mm2 budget, because CDEC, CCAS and TA1's filter capacitor take 45 MIM units since the cascode |
-| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 38.8 dB at ff_hot_3v0 (limit 30 dB), CI run at a6767b2 |
+| Supply rejection at 1 mA, extracted, worst of five corners and 0 or 200 pF | 38.8 dB at ff_hot_3v0 (limit 30 dB), CI run at 5ba46ce |
 | Planted layout fault (CDEC's and CCAS's bottom plates on ground) | caught by LVS |
 
 The schematic's nf and junction areas follow the fingers drawn. The dummy
@@ -176,8 +188,9 @@ the extracted netlist.
 
 ## Tools
 
-The project needs ngspice 45, tclsh 8.6 with tcllib and tcltest, the SKY130
-PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run
+The project needs ngspice 45, tclsh 8.6 with tcllib and tcltest, OpenVAF,
+Magic, gnuplot, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command
+`signoff`. `signoff run
 signoff/alphashunt.toml` judges the benches over the corners and mismatch
 against the locked limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
@@ -189,7 +202,8 @@ on the list of open items in `signoff/pending`.
 |---|---|
 | cells | One SPICE subcircuit per block, with the reason for each size beside the device |
 | benches | ngspice testbenches and the shared testbench front end |
-| tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check |
+| model | The Verilog-A model of the regulator |
+| tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check, the model's characterisation, the sweeps, the plots and the datasheet table |
 | tests | tcltest suite, its inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the open items |
-| doc | The datasheet with its plots, the design review and the design notes |
+| doc | The datasheet with its plots, the model, the sweeps and crossings records, the design review and the design notes |
