@@ -338,5 +338,55 @@ test worst-missing-class {a circuit without 5 V devices is refused} -body {
     measure::overstress_worst [dict remove $low_first m.xb.x1.msky130_fd_pr__nfet_g5v0d10v5 m.xb.x2.msky130_fd_pr__nfet_g5v0d10v5]
 } -returnCodes error -result {the circuit has no 5 V device}
 
+# Run a program and join SPICE lines
+
+test run-command-status {a program's exit status and output come back, 3 and not 0} -body {
+    measure::run_command {sh -c "echo reached; exit 3"}
+} -result {3 {reached
+}}
+
+test run-command-missing {a program that cannot start fails} -body {
+    measure::run_command {/nonexistent/program}
+} -returnCodes error -match glob -result {cannot run /nonexistent/program*}
+
+test spice-lines {continuation lines join their card, in lower case} -body {
+    measure::spice_lines "* Title\nXM1 D G S B nfet W=1\n+ L=2\n+ NF=4\nR1 a b 1k"
+} -result {{* title} {xm1 d g s b nfet w=1  l=2  nf=4} {r1 a b 1k}}
+
+# Name the commit of a run
+
+test commit-clean {a new repository names its commit, clean and then with a changed folder} -body {
+    set repository [file join $scratch repository]
+    file delete -force $repository
+    file mkdir [file join $repository cells]
+    set here [pwd]
+    cd $repository
+    try {
+        exec git init -q
+        write_file [file join cells a.spice] "* a\n"
+        exec git add cells
+        exec git -c user.name=test -c user.email=test@localhost commit -q -m first
+        set clean [measure::commit {cells}]
+        write_file [file join cells a.spice] "* b\n"
+        set changed [measure::commit {cells}]
+        set other [measure::commit {benches}]
+    } finally {
+        cd $here
+    }
+    list [regexp {^[0-9a-f]{7,}$} [lindex $clean 0]] [lindex $clean 1] [lindex $changed 1] [lindex $other 1]
+} -result {1 0 1 0}
+
+test commit-outside {a folder that is no repository fails} -body {
+    set outside [file join $scratch outside]
+    file mkdir $outside
+    set here [pwd]
+    cd $outside
+    try {
+        measure::commit {cells}
+    } finally {
+        cd $here
+    }
+} -returnCodes error -match glob -result {cannot name the commit*}
+
 file delete -force $scratch
 cleanupTests

@@ -293,14 +293,7 @@ proc characterise::difference {first second} {
 
 # Count the MIM units of a cell in a netlist by the pair of nets they join, as {net_a net_b} {width length ...}
 proc characterise::mim_units {text cell} {
-    set lines {}
-    foreach line [split [string tolower $text] \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [measure::spice_lines $text]
     set cell [string tolower $cell]
     set inside 0
     set found 0
@@ -381,6 +374,23 @@ proc characterise::prints {pairs} {
     return [join $lines \n]
 }
 
+# Rejection from the supply source, and supply current over load current, alike for both decks
+proc characterise::rejection_lines {} {
+    return "* rejection from the supply source
+alter VSUP ac = 1
+ac dec 20 1e5 1e8
+let psr = -db(v(VOUT))
+meas ac psr_1mhz find psr at=1e6"
+}
+proc characterise::emission_lines {} {
+    return "* supply current over load current
+alter IMIRROR ac = 1
+ac dec 20 1e5 1e8
+let emission = db(i(VSUP)/i(VLOAD))
+meas ac emission_1mhz find emission at=1e6
+meas ac emission_10mhz find emission at=1e7"
+}
+
 # Deck of the transistors' top level: operating point, rejection and emission
 proc characterise::top_deck {title head} {
     return "$head
@@ -394,21 +404,12 @@ op
     top_vout v(VOUT) top_vin v(VIN) top_gate v(xdut.gate) top_g v(xdut.g) top_fb v(xdut.fb)
     top_sense v(xdut.sense) top_ref v(xdut.ref) top_input -i(VSUP) top_load i(VLOAD)}]
 
-* rejection from the supply source
-alter VSUP ac = 1
-ac dec 20 1e5 1e8
-let psr = -db(v(VOUT))
-meas ac psr_1mhz find psr at=1e6
+[rejection_lines]
 let follow = real(v(xdut.gate)/v(VIN))
 meas ac top_follow find follow at=1e6
 alter VSUP ac = 0
 
-* supply current over load current
-alter IMIRROR ac = 1
-ac dec 20 1e5 1e8
-let emission = db(i(VSUP)/i(VLOAD))
-meas ac emission_1mhz find emission at=1e6
-meas ac emission_10mhz find emission at=1e7
+[emission_lines]
 .endc
 .end
 "
@@ -438,19 +439,10 @@ $nodeset
 op
 [prints {top_vout v(VOUT) top_vin v(VIN) top_input -i(VSUP) top_load i(VLOAD)}]
 
-* rejection from the supply source
-alter VSUP ac = 1
-ac dec 20 1e5 1e8
-let psr = -db(v(VOUT))
-meas ac psr_1mhz find psr at=1e6
+[rejection_lines]
 alter VSUP ac = 0
 
-* supply current over load current
-alter IMIRROR ac = 1
-ac dec 20 1e5 1e8
-let emission = db(i(VSUP)/i(VLOAD))
-meas ac emission_1mhz find emission at=1e6
-meas ac emission_10mhz find emission at=1e7
+[emission_lines]
 .endc
 .end
 "

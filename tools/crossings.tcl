@@ -270,33 +270,13 @@ proc crossings::document_text {corners cases run} {
 
 # Run one bench at one corner and return what signoff printed
 proc crossings::run_sim {command} {
-    set channel [open |[concat $command [list 2>@1]] r]
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} reason options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            measure::fail "[join $command] failed: $reason"
-        }
-        set status [lindex $code 2]
-    }
+    lassign [measure::run_command $command] status output
 
     # Note that signoff sim exits with 1 when a row misses, so only another status means that it could not run.
     if {$status ni {0 1}} {
         measure::fail "[join $command] exited with $status:\n[string trim $output]"
     }
     return $output
-}
-
-# Name the commit of the cells and benches
-proc crossings::commit {} {
-    if {[catch {exec git rev-parse --short HEAD} head]} {
-        measure::fail "cannot name the commit: $head"
-    }
-    if {[catch {exec git status --porcelain -- cells benches signoff tools} changes]} {
-        measure::fail "cannot read the work tree's state: $changes"
-    }
-    return [list $head [expr {$changes ne ""}]]
 }
 
 proc crossings::main {argv} {
@@ -325,7 +305,7 @@ proc crossings::main {argv} {
         measure::fail "signoff validate refused $config: $message"
     }
     set version [parse_version [exec signoff --version 2>@1]]
-    lassign [commit] commit dirty
+    lassign [measure::commit {cells benches signoff tools}] commit dirty
 
     # Run each bench at each crossing
     set cases {}

@@ -31,6 +31,47 @@ namespace eval measure {
     variable extracted_mark "* alphashunt_core, extracted by Magic"
 }
 
+# Name the commit, and whether the given folders differ from it
+proc measure::commit {paths} {
+    if {[catch {exec git rev-parse --short HEAD} head]} {
+        measure::fail "cannot name the commit: $head"
+    }
+    if {[catch {exec git status --porcelain -- {*}$paths} changes]} {
+        measure::fail "cannot read the work tree's state: $changes"
+    }
+    return [list $head [expr {$changes ne ""}]]
+}
+
+# Run one command and give its exit status and output, failing only when it cannot start
+proc measure::run_command {command} {
+    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
+        measure::fail "cannot run [join $command]: $channel"
+    }
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} reason options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            measure::fail "[join $command] failed: $reason"
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
+# Join SPICE continuation lines, in lower case
+proc measure::spice_lines {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Report a measurement failure
 proc measure::fail {message} {
     return -code error -errorcode MEASURE $message
@@ -614,15 +655,7 @@ proc measure::overstress_report {worst} {
 proc measure::netlist_mosfets {text} {
     variable kit_class
 
-    # Join continuation lines
-    set lines {}
-    foreach line [split [string tolower $text] \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice_lines $text]
 
     set cells {}
     set cell ""

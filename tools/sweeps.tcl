@@ -217,12 +217,7 @@ proc sweeps::judge {value bound kind} {
 
 # Read a run folder's header: corner, VIN and temperature, which its .temp and .param lines must repeat
 proc sweeps::read_header {path} {
-    if {![file isfile $path]} {
-        measure::fail "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path]
 
     set lines [split $text \n]
     if {![regexp {^\*\s+(\w+)\s+(.*)$} [lindex $lines 0] -> corner conditions]} {
@@ -546,23 +541,6 @@ proc sweeps::plot {records figure title ylabel limit path} {
     plots::render $script $path
 }
 
-# Run one command and give its exit status and output, failing only when it cannot start
-proc sweeps::run {command} {
-    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
-        measure::fail "cannot run [join $command]: $channel"
-    }
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} reason options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            measure::fail "[join $command] failed: $reason"
-        }
-        set status [lindex $code 2]
-    }
-    return [list $status $output]
-}
-
 # Read a file whole
 proc sweeps::slurp {path} {
     if {![file isfile $path]} {
@@ -670,17 +648,6 @@ proc sweeps::collect {out osdi} {
     return $records
 }
 
-# Name the commit of the design and tools
-proc sweeps::commit {} {
-    if {[catch {exec git rev-parse --short HEAD} head]} {
-        measure::fail "cannot name the commit: $head"
-    }
-    if {[catch {exec git status --porcelain -- cells benches layout model signoff tools} changes]} {
-        measure::fail "cannot read the work tree's state: $changes"
-    }
-    return [list $head [expr {$changes ne ""}]]
-}
-
 proc sweeps::main {argv} {
     variable corners
     variable supplies
@@ -709,8 +676,8 @@ proc sweeps::main {argv} {
         measure::fail "the compiled model $osdi is missing; run make model first"
     }
     set started [clock seconds]
-    set version [crossings::parse_version [lindex [run {signoff --version}] 1]]
-    lassign [commit] commit dirty
+    set version [crossings::parse_version [lindex [measure::run_command {signoff --version}] 1]]
+    lassign [measure::commit {cells benches layout model signoff tools}] commit dirty
 
     # Characterise every point of the grid in one call, which runs the points in parallel
     file delete -force $folder
@@ -719,7 +686,7 @@ proc sweeps::main {argv} {
     set sim [list signoff sim -j $jobs --out $out $project model --corner [join $corners ,] \
         --at temp=[join $temperatures ,] --at vdd=[join $supplies ,] --at iload=$characterised_load]
     puts "sweeps: [join $sim]"
-    lassign [run $sim] status output
+    lassign [measure::run_command $sim] status output
     set channel [open $out.txt w]
     puts -nonewline $channel $output
     close $channel
