@@ -59,6 +59,34 @@ proc measure::run_command {command} {
     return [list $status $output]
 }
 
+# Run ngspice on NAME.sp in a folder and give its listing. The two streams are kept apart so that a
+# message never lands inside a table, then joined in NAME.log.
+proc measure::run_ngspice {folder name} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp >$name.out 2>$name.err} reason]
+    cd $here
+
+    set listing ""
+    foreach suffix {out err} {
+        set path [file join $folder $name.$suffix]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            append listing [read $channel] \n
+            close $channel
+        }
+    }
+    set log [file join $folder $name.log]
+    set channel [open $log w]
+    puts -nonewline $channel $listing
+    close $channel
+    if {$failed} {
+        set faults [ngspice_faults $listing]
+        fail "ngspice failed ([string trim [lindex [concat $faults [list $reason]] 0]]), see $log"
+    }
+    return $listing
+}
+
 # Join SPICE continuation lines, in lower case
 proc measure::spice_lines {text} {
     set lines {}

@@ -10,29 +10,7 @@ proc run_deck {folder name text} {
     puts -nonewline $channel $text
     close $channel
     puts stderr "model: running $name.sp"
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp >$name.out 2>$name.err} reason]
-    cd $here
-
-    set listing ""
-    foreach suffix {out err} {
-        set path [file join $folder $name.$suffix]
-        if {[file isfile $path]} {
-            set channel [open $path r]
-            append listing [read $channel] \n
-            close $channel
-        }
-    }
-    set channel [open [file join $folder $name.log] w]
-    puts -nonewline $channel $listing
-    close $channel
-    if {$failed} {
-        set faults [measure::ngspice_faults $listing]
-        measure::fail "ngspice failed on $name.sp ([string trim [lindex [concat $faults [list $reason]] 0]]), see [file join $folder $name.log]"
-    }
-    return $listing
+    return [measure::run_ngspice $folder $name]
 }
 
 # Take the figures of a listing, naming its log on failure

@@ -56,32 +56,11 @@ measure::main overstress {
         file delete -force [file join $folder $name]
     }
 
-    # Run ngspice, keeping its two streams apart so that a message never lands inside the table
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b overstress.sp >overstress.out 2>overstress.err} reason]
-    cd $here
-
-    # Keep one log of both streams
-    set listing ""
-    foreach name {overstress.out overstress.err} {
-        set path [file join $folder $name]
-        if {[file isfile $path]} {
-            set channel [open $path r]
-            append listing [read $channel] \n
-            close $channel
-        }
-    }
+    # Run ngspice
+    set listing [measure::run_ngspice $folder overstress]
     set log [file join $folder overstress.log]
-    set channel [open $log w]
-    puts -nonewline $channel $listing
-    close $channel
 
     # Judge the listing
-    if {$failed} {
-        set faults [measure::ngspice_faults $listing]
-        measure::fail "ngspice failed ([string trim [lindex [concat $faults [list $reason]] 0]]), see $log"
-    }
     if {[catch {
         set devices [measure::overstress_devices $listing $scope]
         set worst [measure::overstress_worst $devices]

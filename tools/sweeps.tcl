@@ -575,18 +575,7 @@ proc sweeps::sweep_point {run_folder work osdi} {
         [loads] $sweeps::capacitances]
     close $channel
 
-    set here [pwd]
-    cd $work
-    set failed [catch {exec ngspice -b sweep.sp >sweep.out 2>sweep.err} reason]
-    cd $here
-    set listing "[slurp [file join $work sweep.out]]\n[slurp [file join $work sweep.err]]"
-    set channel [open [file join $work sweep.log] w]
-    puts -nonewline $channel $listing
-    close $channel
-    if {$failed} {
-        set faults [measure::ngspice_faults $listing]
-        measure::fail "ngspice failed on [file join $work sweep.sp] ([string trim [lindex [concat $faults [list $reason]] 0]])"
-    }
+    set listing [measure::run_ngspice $work sweep]
     if {[catch {parse_listing $listing [loads] $sweeps::capacitances} points]} {
         measure::fail "$points (see [file join $work sweep.log])"
     }
