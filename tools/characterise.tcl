@@ -8,6 +8,9 @@ namespace eval characterise {
     # Source current of the second characterised point, the budget's worst case
     variable source_high 5.35e-3
 
+    # Reference current that the block deck feeds into IREF
+    variable iref 10e-6
+
     # Steps of the finite differences and the large-signal drives
     variable step_gate 5e-3
     variable step_ta 5e-3
@@ -18,6 +21,7 @@ namespace eval characterise {
     variable drive_ta 0.5
     variable drive_fb 0.3
     variable step_shunt_gate 0.06
+    variable step_iref 1e-7
 
     # Frequencies of the admittance and filter measurements
     variable frequency 1e6
@@ -500,6 +504,8 @@ wrdata loop_current.txt tv ti
 # dict of vdd, vout, gate, g and fb; units is a list of MIM unit sizes {width length}.
 proc characterise::block_deck {title head operating units ota_path source_path} {
     variable source_high
+    variable iref
+    variable step_iref
     variable step_gate
     variable step_ta
     variable step_rail
@@ -541,7 +547,7 @@ VHOLD VOUT 0 dc [format %.12g $vout] ac 0
 * references, and VB from two diodes as in the start-up
 VVREF vrefsource 0 0.9
 RVREF vrefsource VREF 10k
-IIREF 0 IREF dc 10u ac 0
+IIREF 0 IREF dc [format %.12g $iref] ac 0
 IVB vsupply VB 1u
 XVB1 VB VB VBMID 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XVB2 VBMID VBMID 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -750,13 +756,13 @@ op
 alter VG dc = [format %.12g $g]
 
 * diode law
-alter IIREF dc = 10.1u
+alter IIREF dc = [format %.12g [expr {$iref + $step_iref}]]
 op
 [point_prints ref_up]
-alter IIREF dc = 9.9u
+alter IIREF dc = [format %.12g [expr {$iref - $step_iref}]]
 op
 [point_prints ref_down]
-alter IIREF dc = 10u
+alter IIREF dc = [format %.12g $iref]
 
 * clamp, shunt gate released and the OTA pulling it up
 alter RGH = 1e12
@@ -831,6 +837,8 @@ proc characterise::derive_card {top block ota source} {
     variable frequency
     variable frequency_upper
     variable frequency_filter
+    variable iref
+    variable step_iref
     set omega [expr {2 * $pi * $frequency}]
     foreach name [dict keys $block] {
         set $name [dict get $block $name]
@@ -915,8 +923,7 @@ proc characterise::derive_card {top block ota source} {
     dict set card gds2 [positive gds2 [expr {($rail_up_shunt - $rail_down_shunt) / ($rail_up_vout - $rail_down_vout) - $gm2}]]
 
     # Diodes, and the sense ratio through the sense diode's current
-    set iref 10e-6
-    set gmd [positive gmd [expr {0.2e-6 / ($ref_up_ref - $ref_down_ref)}]]
+    set gmd [positive gmd [expr {2 * $step_iref / ($ref_up_ref - $ref_down_ref)}]]
     dict set card iref_0 $iref
     dict set card vref_0 $base_ref
     dict set card gmd $gmd
