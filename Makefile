@@ -2,7 +2,7 @@
 CONFIG := signoff/alphashunt.toml
 CORNER ?= tt
 
-.PHONY: sim bench test signoff crossings sweeps plots datasheet lock layout layout-png model clean
+.PHONY: sim bench test signoff crossings events sweeps plots datasheet lock layout layout-png model clean
 
 # Main job at one corner
 sim:
@@ -23,6 +23,10 @@ signoff:
 # Shortest benches at the crossings, outside CI; writes doc/crossings.rst
 crossings:
 	tclsh tools/crossings.tcl
+
+# Supply events on the macro at the five corners, outside CI; writes doc/supply_events.rst
+events: layout
+	tclsh tools/events.tcl
 
 # Model characterised at 36 points and swept over load, outside CI; writes doc/sweeps.rst and its plots
 SWEEP_JOBS ?= 4
