@@ -6,8 +6,9 @@
 
 XDUT VIN VOUT 0 alphashunt_macro
 
-* Keep the default sparse solver, because KLU breaks .noise
+* Keep the default sparse solver, because KLU breaks .noise, and give the input source an AC value, which .noise needs
 .control
+alter VSUP ac = 1
 noise v(VOUT) VSUP dec 20 10 100k 1
 setplot noise2
 let noise_uv_rms = 1e6 * onoise_total
