@@ -377,6 +377,26 @@ test program-no-source {a run on the kit without the source pair prints no figur
     clear_environment
 } -match glob -result {1 {} {overstress: no device xm1 lies in the circuit (see *)}}
 
+test program-no-source-flag {with -no-source a run on the kit without the source pair gives the two class margins alone} -setup {
+    set header [write_file [file join $scratch models header.spice] \
+        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"]
+    signoff_environment [file join $scratch kit_bare_flag] $header $bare
+} -body {
+    set here [pwd]
+    cd $scratch
+    lassign [run_tool overstress.tcl -no-source bench/circuit.cir xdut] status output messages
+    cd $here
+    set figures [figures $output]
+    list $status [dict keys $figures] [within [dict get $figures margin_1v8] 0.15 1e-3] \
+        [within [dict get $figures margin_5v] 2.2 1e-3] [llength [split [string trim $output] \n]]
+} -cleanup {
+    clear_environment
+} -result {0 {margin_1v8 margin_5v} 1 1 4}
+
+test program-no-source-usage {-no-source alone names no circuit} -body {
+    refused -no-source
+} -match glob -result {1 {} {overstress: usage: tclsh tools/overstress.tcl ?-no-source? CIRCUIT ?INSTANCE?*}}
+
 test program-ngspice-error {a deck that ngspice cannot run is refused} -setup {
     set header [write_file [file join $scratch plain.spice] ".param vdd=1.8\n"]
     signoff_environment [file join $scratch plain] $header $netlist

@@ -5,11 +5,16 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::main overstress {
     # Check the command line and the sign-off environment
+    # Leave the source pair out where its saturation means nothing, as with the supply pin reversed
+    set pair [expr {[lindex $argv 0] ne "-no-source"}]
+    if {!$pair} {
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        measure::fail "usage: tclsh tools/overstress.tcl CIRCUIT ?INSTANCE?\
+        measure::fail "usage: tclsh tools/overstress.tcl ?-no-source? CIRCUIT ?INSTANCE?\
             (prints margin_1v8 and margin_5v over the devices inside INSTANCE, or over all,\
-            and vsd_margin_m1 and vsd_margin_m1c of the source cell's xm1 and xm1c there,\
-            or of their fingers on the source cell's nets in a flat extracted netlist,\
+            and, unless -no-source is given, vsd_margin_m1 and vsd_margin_m1c of the source cell's\
+            xm1 and xm1c there, or of their fingers on the source cell's nets in a flat extracted netlist,\
             with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set)"
     }
     set scope [lindex $argv 1]
@@ -64,14 +69,18 @@ measure::main overstress {
     if {[catch {
         set devices [measure::overstress_devices $listing $scope]
         set worst [measure::overstress_worst $devices]
-        set channel [open $netlist r]
-        set margins [measure::source_margins $devices $scope [read $channel]]
-        close $channel
+        if {$pair} {
+            set channel [open $netlist r]
+            set margins [measure::source_margins $devices $scope [read $channel]]
+            close $channel
+        }
     } reason]} {
         measure::fail "$reason (see $log)"
     }
 
     # Print the figures, then the worst devices and the source pair as plain text
     puts [join [measure::overstress_report $worst] \n]
-    puts [join [measure::source_report $margins] \n]
+    if {$pair} {
+        puts [join [measure::source_report $margins] \n]
+    }
 }
