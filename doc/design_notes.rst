@@ -367,3 +367,50 @@ high, and its operating point needed the transistors' rail as a nodeset. Both
 conductances now act about the characterised voltages, and each diode
 conducts 1 nS at 0 V, so the operating point converges from zero at every
 corner and the input current agrees within 4 uA.
+
+VINT fell below ground with the pin reversed
+--------------------------------------------
+
+The first reverse switch had only the series device and the two well switches.
+With the pin at -5.5 V the well followed VINT as intended, but VINT itself was
+held by nothing and settled where the series device's leakage to the pin met
+the leakage of the core's junctions, at -0.83 V at tt and -0.28 V at ff_hot
+(reverse bench on the macro). The kit's MOSFET models carry no n-well to
+substrate diode, so in silicon those wells would have been forward-biased into
+the substrate instead. A small pfet_g5v0d10v5 from VINT to GND, gated from the
+pin and with its body on the switch's well, now ties VINT to ground whenever
+the pin is reversed, and stays off in normal operation because its gate sits on
+the pin above VINT. VINT and the well now sit within 0.5 mV of ground at every
+corner, and the pin current is 43 nA at most (ff_hot).
+
+Source margins on a reversed pin
+--------------------------------
+
+The overstress check prints the Vsd margins of M1 and M1C beside the device
+ratings. With the pin reversed the rail and VINT sit at 0 V, so those margins
+are about -0.04 V and mean nothing, and a vdsat of 0 V from an off device would
+have voided the whole run with the rating margins in it. The check now takes
+``-no-source`` before the circuit, which leaves the pair out and prints
+margin_1v8 and margin_5v alone. The reversed macro's bench uses it.
+
+Macro operating point fell back to a transient one
+--------------------------------------------------
+
+The macro's overstress circuit at ss_cold and ss_cold_5v5 with no load failed
+gmin and source stepping, so ngspice fell back to a transient operating point
+and the check refused the run. The nodesets taken from the regulator's
+operating point (rail, GATE and the start-up's latch) were not enough once the
+supply side sat behind VINT. Nodesets on REF, SENSE, IREF and G near their
+working levels now let dynamic gmin stepping converge at every corner.
+
+Reversed pin at the gate oxide's rating
+---------------------------------------
+
+With the pin at -5.5 V the series device and the pin-side well switch have
+their gates on GND, and the VINT tie and the VINT-side well switch have theirs
+on the pin, so each oxide sees the full 5.5 V, which is the rating. The
+node voltages put it 11 nV inside the rating, but ngspice's ``show`` prints
+six significant digits, so the check reads 5.5000017 V on the VINT tie at tt
+(margin_5v of -1.7 uV) and 5.5000006 V at ss_cold. The overstress_reverse_5v
+row therefore misses by less than the listing's resolution. The fix belongs
+in the check, which must read the terminal voltages at full precision.
