@@ -381,7 +381,7 @@ the substrate instead. A small pfet_g5v0d10v5 from VINT to GND, gated from the
 pin and with its body on the switch's well, now ties VINT to ground whenever
 the pin is reversed, and stays off in normal operation because its gate sits on
 the pin above VINT. VINT and the well now sit within 0.5 mV of ground at every
-corner, and the pin current is 43 nA at most (ff_hot).
+corner, and the pin current is 42 nA at most (ff_hot).
 
 Source margins on a reversed pin
 --------------------------------
