@@ -21,7 +21,7 @@ test listing-good {every kit class is read with whole names, and the worst pair 
     set devices [measure::show_table [read_file [file join $cases overstress_good.log]]]
     list [llength [dict keys $devices]] [lindex [dict keys $devices] 1] \
         [dict get $devices m.xtop.xblock.x6.msky130_fd_pr__nfet_g5v0d10v5] [judge overstress_good.log]
-} -result {8 m.xtop.xblock.x7.msky130_fd_pr__pfet_g5v0d10v5 {model xtop.xblock.x6:nhv_model.31 vgs -1.2 vds 3.8 vbs -1.2 vdsat 0.0418945} {xtop.xblock.x1 1.89847 vbd 0.0515326 xtop.xblock.x6 5 vgd 0.5}}
+} -result {8 m.xtop.xblock.x7.msky130_fd_pr__pfet_g5v0d10v5 {model xtop.xblock.x6:nhv_model.31 vgs -1.2 vds 3.8 vbs -1.2 vdsat 0.0418945} {xtop.xblock.x1 1.89847 vbd 0.05153 xtop.xblock.x6 5 vgd 0.5}}
 
 test listing-unknown {a kit device of no known class is named} -body {
     judge overstress_unknown.log
@@ -51,6 +51,21 @@ test listing-report {the figures and the plain lines} -body {
 margin_5v = 0.4
 worst 1.8 V device: xdut.xamp.x1 at 1.8 V (vbd)
 worst 5 V device: xdut.xclamp at 5.1 V (vgb)}
+
+# Give a 1.8 V device at 1.8 V and a 5 V gate at the given voltage
+proc gate_at {volts} {
+    dict create \
+        m.xdut.x1.msky130_fd_pr__nfet_01v8 {model x:nshort_model.1 vgs 1.8 vds 0 vbs 0 vdsat 0.1} \
+        m.xdut.x2.msky130_fd_pr__pfet_g5v0d10v5 [list model x:phv_model.1 vgs $volts vds 0 vbs 0 vdsat 0.1]
+}
+
+test listing-rounding {a gate held at its rating reads zero margin though rounding put it a few uV over, and a gate 20 uV over reads its excess} -body {
+    set result {}
+    foreach volts {-5.5000017 5.4999983 -5.50002} {
+        lappend result [format %.3g [dict get [measure::overstress_worst [gate_at $volts]] 5v margin]]
+    }
+    set result
+} -result {0 0 -2e-05}
 
 test listing-twice {a device listed twice is refused} -body {
     set text [read_file [file join $cases overstress_two_forward.log]]

@@ -13,6 +13,11 @@ namespace eval measure {
         nhv_model 5v  phv_model 5v
     }
     variable limit {1v8 1.95 5v 5.5}
+
+    # ngspice's show prints six significant digits, so a terminal voltage between 1 V and 10 V is
+    # known to 10 uV. Margins are given to that step, because a device held exactly at its rating
+    # (a gate on a reversed pin) would otherwise read a few uV over it from rounding alone.
+    variable margin_step 1e-5
     variable class_label {1v8 "1.8 V" 5v "5 V"}
 
     # Name the source cell's pass device and cascode by their instances
@@ -622,12 +627,13 @@ proc measure::terminal_peak {vgs vds vbs} {
 proc measure::overstress_worst {devices} {
     variable limit
     variable class_label
+    variable margin_step
 
     set worst {}
     dict for {instance fields} $devices {
         set class [device_class $instance [dict get $fields model]]
         lassign [terminal_peak [dict get $fields vgs] [dict get $fields vds] [dict get $fields vbs]] peak pair
-        set margin [expr {[dict get $limit $class] - $peak}]
+        set margin [expr {round(([dict get $limit $class] - $peak) / $margin_step) * $margin_step}]
         if {![dict exists $worst $class] || $margin < [dict get $worst $class margin]} {
             dict set worst $class [dict create name [device_name $instance] volts $peak pair $pair margin $margin]
         }
