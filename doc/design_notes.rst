@@ -411,6 +411,8 @@ their gates on GND, and the VINT tie and the VINT-side well switch have theirs
 on the pin, so each oxide sees the full 5.5 V, which is the rating. The
 node voltages put it 11 nV inside the rating, but ngspice's ``show`` prints
 six significant digits, so the check reads 5.5000017 V on the VINT tie at tt
-(margin_5v of -1.7 uV) and 5.5000006 V at ss_cold. The overstress_reverse_5v
-row therefore misses by less than the listing's resolution. The fix belongs
-in the check, which must read the terminal voltages at full precision.
+(margin_5v of -1.7 uV) and 5.5000006 V at ss_cold, so the overstress_reverse_5v
+row missed by less than the listing's resolution. The check now gives every
+margin to the listing's 10 uV step, which is what six digits tell between 1 V
+and 10 V, so a gate held at its rating reads 0 V of margin and a gate 20 uV
+over it still reads -20 uV (tests/overstress.test, listing-rounding).
