@@ -210,6 +210,20 @@ test plots-program {the program draws every plot from a whole tree and names eac
     list $status [llength $written] $pictures [lsort -unique $sizes] [string trim $messages]
 } -result {0 7 {emission.png line.png loop_current.png loop_voltage.png psr.png startup.png step.png} 1 {}}
 
+test plots-program-locale {the program draws every plot with LANG, LC_ALL and LC_CTYPE unset, as on a minimal machine} -setup {
+    set saved [array get env]
+    foreach name {LANG LC_ALL LC_CTYPE} {
+        unset -nocomplain env($name)
+    }
+} -body {
+    set tree [make_tree [file join $scratch bare_locale]]
+    set output [file join $scratch bare_locale_pictures]
+    lassign [run_tool plots.tcl $tree $output] status printed messages
+    list $status [llength [regexp -all -line -inline {^plots: wrote \S+} $printed]] [string trim $messages]
+} -cleanup {
+    array set env $saved
+} -result {0 7 {}}
+
 test plots-program-missing-tree {the program refuses a tree that is not there} -body {
     lassign [run_tool plots.tcl [file join $scratch absent] [file join $scratch unused]] status printed messages
     list $status [string trim $messages]

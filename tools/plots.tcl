@@ -189,7 +189,18 @@ proc plots::render {script path} {
         measure::fail "gnuplot is not installed"
     }
     file delete -force $path
-    if {[catch {exec gnuplot << $script} message]} {
+
+    # Send the script as UTF-8 to a gnuplot in a UTF-8 locale, as its set encoding line declares. Without
+    # LANG and LC_ALL, exec would send ISO 8859-1 and gnuplot would warn that it cannot convert the degree sign.
+    set channel [open |[list env LC_ALL=C.UTF-8 gnuplot 2>@1] r+]
+    fconfigure $channel -encoding utf-8
+    puts -nonewline $channel $script
+    chan close $channel write
+    set message [string trim [read $channel]]
+    if {[catch {close $channel} reason] && $message eq ""} {
+        set message $reason
+    }
+    if {$message ne ""} {
         measure::fail "gnuplot failed on $path: $message"
     }
     if {![file isfile $path] || [file size $path] == 0} {
