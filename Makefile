@@ -4,12 +4,16 @@ CORNER ?= tt
 
 .PHONY: sim bench test signoff crossings sweeps plots datasheet lock layout layout-png model clean
 
+# Built views that the benches simulate
+GDS := build/layout/alphashunt_core.gds
+OSDI := build/model/alphashunt.osdi
+
 # Main job at one corner
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) main --corner $(CORNER)
 
 # Any bench at one corner: make bench BENCH=psr CORNER=ss_cold
-bench:
+bench: $(GDS) $(OSDI)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Measurement code
@@ -17,16 +21,16 @@ test:
 	tclsh tests/all.tcl
 
 # Whole sign-off
-signoff:
+signoff: $(GDS) $(OSDI)
 	signoff run $(CONFIG)
 
 # Shortest benches at the crossings, outside CI; writes doc/crossings.rst
-crossings:
+crossings: $(GDS)
 	tclsh tools/crossings.tcl
 
 # Model characterised at 36 points and swept over load, outside CI; writes doc/sweeps.rst and its plots
 SWEEP_JOBS ?= 4
-sweeps: layout model
+sweeps: $(GDS) $(OSDI)
 	tclsh tools/sweeps.tcl $(SWEEP_JOBS)
 
 # Datasheet plots in doc/plots, drawn from a whole sign-off run
@@ -45,17 +49,21 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout:
+layout: $(GDS)
+
+$(GDS): layout/alphashunt_core.tcl
 	$(MAGIC) layout/alphashunt_core.tcl
 
 # Picture of the built core
-layout-png:
-	$(PYTHON_EXE) layout/render.py build/layout/alphashunt_core.gds doc/layout.png
+layout-png: $(GDS)
+	$(PYTHON_EXE) layout/render.py $(GDS) doc/layout.png
 
 # Verilog-A model of the whole regulator
-model:
+model: $(OSDI)
+
+$(OSDI): model/alphashunt.va
 	mkdir -p build/model
-	openvaf --target_cpu generic model/alphashunt.va -o build/model/alphashunt.osdi
+	openvaf --target_cpu generic model/alphashunt.va -o $@
 
 clean:
 	rm -rf build

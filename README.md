@@ -112,7 +112,10 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
     make test
 
 `make bench BENCH=psr CORNER=ss_cold` runs any bench at one corner, and
-`make signoff` runs the whole sign-off of the regulator. CI (`bash .ci/run`)
+`make signoff` runs the whole sign-off of the regulator. Every target that runs
+a bench first builds the core layout and, where a bench needs it, the compiled
+model, whenever either is missing or older than its source, so a fresh clone
+can run `make sim` at once. CI (`bash .ci/run`)
 runs the tests, builds the layout and the model, and runs both
 configurations whole. On a clean clone at 5ba46ce it took 21 min 24 s on 8
 cores (324 passed, 0 failed), of which the regulator's 39 rows over five
@@ -144,7 +147,8 @@ Build the layout, then check it:
     make layout
     signoff run signoff/alphashunt_core.toml
 
-`make layout` writes `build/layout/alphashunt_core.gds` in about 3 s. The
+`make layout` writes `build/layout/alphashunt_core.gds` in about 3 s, and does
+nothing while the GDS is newer than the script. The
 sign-off run (DRC in the kit's KLayout deck and in Magic's full rules, LVS,
 extraction with capacitance and the psr bench on the extracted core over five
 corners) takes about a minute on two cores. `make layout-png` draws
