@@ -7,7 +7,7 @@ set scratch [scratch_folder model_bench]
 # Read the saved listings of one characterisation
 proc saved_figures {} {
     set top [characterise::listing_figures [read_file [file join $::cases model_top.log]] [characterise::top_names]]
-    set block [characterise::listing_figures [read_file [file join $::cases model_blocks.log]] [characterise::block_names 1]]
+    set block [characterise::listing_figures [read_file [file join $::cases model_blocks.log]] [characterise::block_names]]
     set ota [measure::read_wrdata [file join $::cases model_ota.txt] 1 complex]
     set source [measure::read_wrdata [file join $::cases model_source_y1.txt] 1 complex]
     return [list $top $block $ota $source]
@@ -249,7 +249,7 @@ test derive-sign {a TA1 of the wrong sign is refused} -body {
 
 test derive-missing {a block listing with a figure missing fails} -body {
     set text [read_file [file join $cases model_blocks.log]]
-    characterise::listing_figures [regsub -line {^yg_im = .*$} $text ""] [characterise::block_names 1]
+    characterise::listing_figures [regsub -line {^yg_im = .*$} $text ""] [characterise::block_names]
 } -returnCodes error -result {the listing holds no value of yg_im}
 
 test card-text {the card lists every parameter once} -body {
@@ -290,6 +290,79 @@ test mim-missing-cell {a netlist without the cell fails} -body {
 test mim-missing-pair {a capacitor with no units fails} -body {
     characterise::mim_capacitance [characterise::mim_units $mim_netlist alphashunt_core] G GND {{30.0 30.0} 1.8e-12}
 } -returnCodes error -result {no MIM unit joins G and GND}
+
+test mim-unit-size {the core's one size of MIM unit is taken} -body {
+    characterise::unit_size [characterise::mim_units $mim_netlist divider]
+} -result {30.0 30.0}
+
+test mim-unit-sizes {a core with two sizes of MIM unit is refused, because the block deck measures one} -body {
+    characterise::unit_size [characterise::mim_units $mim_netlist alphashunt_core]
+} -returnCodes error -result {the block deck measures one size of MIM unit, and the core has 2: 20.0 20.0, 30.0 30.0}
+
+# Decks of the model bench
+
+set operating {vout 1.8 gate 2.34 g 0.81 fb 0.9}
+
+# Write the start-up file, the kit's header and the core's schematic netlist, as signoff gives them
+proc blocks_folder {name} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    kit_header [file join $folder header.spice] 27
+    set text ""
+    foreach cell {alphashunt_core source current_gm shunt voltage_ota output_cap divider} {
+        append text [read_file [file join $::root cells $cell.spice]] \n
+    }
+    write_file [file join $folder cells.spice] $text
+    return $folder
+}
+
+test block-parameters {the operating point, the unit's size and the measurement's steps reach the deck} -body {
+    set parameters [characterise::block_parameters 3.6 1e-3 $operating {30.0 30.0}]
+    lmap name {vdd iload vout_0 gate_0 g_0 fb_0 unit_width unit_length iref_0 source_high step_gate f_probe f_filter} {
+        dict get $parameters $name
+    }
+} -result {3.6 1e-3 1.8 2.34 0.81 0.9 30.0 30.0 10e-6 5.35e-3 5e-3 1e6 2e5}
+
+test block-parameters-missing {an operating point without FB is refused} -body {
+    characterise::block_parameters 3.6 1e-3 {vout 1.8 gate 2.34 g 0.81} {30.0 30.0}
+} -returnCodes error -result {the operating point has no fb}
+
+test blocks-deck {the block deck holds the schematic core at the given point, steps it as set, and prints every figure once} -body {
+    set folder [blocks_folder blocks]
+    set listing [characterise::run_deck $folder blocks "alphashunt blocks at a known point" \
+        [list [file join $folder header.spice] [file join $folder cells.spice]] \
+        [characterise::block_parameters 3.6 1e-3 $operating {30.0 30.0}]]
+    set block [characterise::listing_figures $listing [characterise::block_names]]
+    set omega [expr {2 * acos(-1) * 1e6}]
+    set frequencies [lindex [measure::read_wrdata [file join $folder ota_gm.txt] 1 complex] 0]
+    dict with block {
+        list [format %.6g $base_vout] [format %.6g $base_gate] [format %.4g $base_g] [format %.6g $base_fb] \
+            [format %.6g $idle_gate] [format %.6g [expr {$gate_up_gate - $gate_down_gate}]] \
+            [format %.6g [expr {$rail_up_vout - $rail_down_vout}]] [format %.6g [expr {$fb_low_fb - $fb_up_fb}]] \
+            [expr {abs(($high_pin - $idle_pin) / 5.35e-3 - 1) < 1e-3}] [format %.4g [expr {$unit_im / $omega}]] \
+            [format %.6g [expr {$divider_fb / $base_vout}]] [format %.3g [lindex $frequencies 0]] [format %.3g [lindex $frequencies end]]
+    }
+} -result {1.8 2.34 0.81 0.9 3.6 0.01 0.01 -0.302 1 1.818e-12 0.5 1e+04 1e+09}
+
+test blocks-deck-missing-parameter {a block deck without the shunt gate's level fails in ngspice} -body {
+    set folder [blocks_folder blocks_missing]
+    set parameters [characterise::block_parameters 3.6 1e-3 $operating {30.0 30.0}]
+    dict unset parameters g_0
+    characterise::run_deck $folder blocks "alphashunt blocks without g_0" \
+        [list [file join $folder header.spice] [file join $folder cells.spice]] $parameters
+} -returnCodes error -match glob -result {ngspice failed (Undefined parameter \[g_0\]), see *blocks.log}
+
+test blocks-deck-missing-netlist {a block deck on a netlist that is not there fails in ngspice} -body {
+    set folder [blocks_folder blocks_nonetlist]
+    characterise::run_deck $folder blocks "alphashunt blocks without cells" \
+        [list [file join $folder header.spice] [file join $folder nocells.spice]] \
+        [characterise::block_parameters 3.6 1e-3 $operating {30.0 30.0}]
+} -returnCodes error -match glob -result {ngspice failed (Error: Could not find include file *nocells.spice), see *blocks.log}
+
+test run-deck-unknown {a deck that benches/model does not hold is refused before ngspice runs} -body {
+    characterise::run_deck $scratch nokit "alphashunt nothing" {} {}
+} -returnCodes error -match glob -result {no such file: */benches/model/nokit.sp}
 
 # Environment and the script's own failures
 

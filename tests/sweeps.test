@@ -204,27 +204,6 @@ test document-record {the record says it is generated, names the model, and keep
 
 # Deck against the benches' own measures
 
-# Write a header of the kit's typical models, as the sign-off tool writes one
-proc kit_header {path temp} {
-    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set combined [file join $kit sky130A libs.tech combined]
-    set lines [list "* tt temp=$temp vdd=3.6" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice
-            continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice
-            continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice
-            corners/tt.spice corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
-            rescap/res_typical__cap_typical__lin.spice} {
-        set included [file join $combined $file]
-        if {![file isfile $included]} {
-            error "the kit has no $included"
-        }
-        lappend lines ".include $included"
-    }
-    lappend lines ".temp $temp" ".param vdd=3.6"
-    return [write_file $path "[join $lines \n]\n"]
-}
-
 # Compile the model into the scratch folder and write its start-up file
 proc prepare_model {folder} {
     if {[auto_execok openvaf] eq ""} {

@@ -5,6 +5,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval characterise {
     variable pi [expr {acos(-1.0)}]
 
+    # Decks of the model bench
+    variable decks [file join [file dirname [file dirname [file normalize [info script]]]] benches model]
+
     # Source current of the second characterised point, the budget's worst case
     variable source_high 5.35e-3
 
@@ -28,11 +31,8 @@ namespace eval characterise {
     variable frequency_upper 1e7
     variable frequency_filter 2e5
 
-    # Vectors printed at every operating point of the block deck
-    variable point_vectors {
-        vin v(VIN) gate v(GATE) vout v(VOUT) g v(G) fb v(FB) pin i(VPIN) rail -i(VHOLD)
-        ta i(VGATE) ota i(VG) shunt i(VRET) sense v(SENSE) ref v(IREF)
-    }
+    # Vectors that benches/model/point.inc prints at every operating point of the block deck
+    variable point_names {vin gate vout g fb pin rail ta ota shunt sense ref}
 
     # Parameters in the order of the card
     variable card_order {
@@ -369,54 +369,19 @@ proc characterise::deck_head {title includes parameters} {
     return [join $lines \n]\n
 }
 
-# Print vectors as "name = value" lines
-proc characterise::prints {pairs} {
-    set lines {}
-    foreach {name expression} $pairs {
-        lappend lines "let $name = $expression" "print $name"
+# Run a deck of benches/model from a wrapper in the run folder, which includes the files and the
+# deck and sets the parameters, and give its listing, failing when ngspice fails
+proc characterise::run_deck {folder name title includes parameters} {
+    variable decks
+    set deck [file join $decks $name.sp]
+    if {![file isfile $deck]} {
+        measure::fail "no such file: $deck"
     }
-    return [join $lines \n]
-}
-
-# Rejection from the supply source, and supply current over load current, alike for both decks
-proc characterise::rejection_lines {} {
-    return "* rejection from the supply source
-alter VSUP ac = 1
-ac dec 20 1e5 1e8
-let psr = -db(v(VOUT))
-meas ac psr_1mhz find psr at=1e6"
-}
-proc characterise::emission_lines {} {
-    return "* supply current over load current
-alter IMIRROR ac = 1
-ac dec 20 1e5 1e8
-let emission = db(i(VSUP)/i(VLOAD))
-meas ac emission_1mhz find emission at=1e6
-meas ac emission_10mhz find emission at=1e7"
-}
-
-# Deck of the transistors' top level: operating point, rejection and emission
-proc characterise::top_deck {title head} {
-    return "$head
-XDUT VIN VOUT VREF IREF 0 alphashunt
-
-.save v(VOUT) v(VIN) v(xdut.gate) v(xdut.g) v(xdut.fb) v(xdut.sense) v(xdut.ref) i(VSUP) i(VLOAD)
-.control
-* operating point
-op
-[prints {
-    top_vout v(VOUT) top_vin v(VIN) top_gate v(xdut.gate) top_g v(xdut.g) top_fb v(xdut.fb)
-    top_sense v(xdut.sense) top_ref v(xdut.ref) top_input -i(VSUP) top_load i(VLOAD)}]
-
-[rejection_lines]
-let follow = real(v(xdut.gate)/v(VIN))
-meas ac top_follow find follow at=1e6
-alter VSUP ac = 0
-
-[emission_lines]
-.endc
-.end
-"
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel "[deck_head $title [concat $includes [list $deck]] $parameters].end\n"
+    close $channel
+    puts stderr "model: running $name.sp"
+    return [measure::run_ngspice $folder $name]
 }
 
 # Names that the top-level and model decks print
@@ -427,85 +392,21 @@ proc characterise::model_names {} {
     return {top_vout top_vin top_input top_load psr_1mhz emission_1mhz emission_10mhz}
 }
 
-# Deck of the model in the same front end, its operating point solved from zero unless a rail and
-# input to start from are given
-proc characterise::model_deck {title head card_path {vout ""} {vin ""}} {
-    set nodeset ""
-    if {$vout ne "" && $vin ne ""} {
-        set nodeset [format ".nodeset v(VOUT)=%.9g v(VIN)=%.9g\n" $vout $vin]
+# Take the one size of MIM unit in the units that mim_units counted, because the block deck
+# measures a single unit for the corner's unit capacitance
+proc characterise::unit_size {units} {
+    set sizes [lsort -unique [concat {*}[dict values $units]]]
+    if {[llength $sizes] != 1} {
+        measure::fail "the block deck measures one size of MIM unit, and the core has [llength $sizes]: [join $sizes {, }]"
     }
-    return "$head.include \"$card_path\"
-NREG VIN VOUT VREF IREF 0 alphashunt_card
-$nodeset
-.save v(VOUT) v(VIN) i(VSUP) i(VLOAD)
-.control
-* operating point
-op
-[prints {top_vout v(VOUT) top_vin v(VIN) top_input -i(VSUP) top_load i(VLOAD)}]
-
-[rejection_lines]
-alter VSUP ac = 0
-
-[emission_lines]
-.endc
-.end
-"
+    return [lindex $sizes 0]
 }
 
-# Deck of the loop gains by double injection, the regulator opened at FB and at SENSE
-proc characterise::loop_deck {title head} {
-    return "$head
-XCORE VIN VOUT VREF FBOTA IREF GATE G G SENSE SENSEGM REF VB 0 0 alphashunt_core
-XDIVIDER VOUT FBDIVIDER 0 divider
-XSTARTUP VIN VOUT GATE SENSE REF VB 0 startup
-XWIRES VIN VOUT FBOTA GATE SENSE REF VB 0 alphashunt_wires
-.nodeset v(VOUT)=1.8 v(GATE)={vdd-1.6} v(xstartup.ok)=1.8 v(xstartup.en)=0.2 v(xstartup.x)=0
-
-* voltage loop break, divider side JVY, OTA side JVX
-VVY JVY FBDIVIDER 0
-VVINJ JVY JVX dc 0 ac 0
-VVX JVX FBOTA 0
-IVINJ 0 JVX dc 0 ac 0
-
-* current loop break, sense diode side JCY, transconductor side JCX
-VCY JCY SENSE 0
-VCINJ JCY JCX dc 0 ac 0
-VCX JCX SENSEGM 0
-ICINJ 0 JCX dc 0 ac 0
-
-.save v(JVY) v(JVX) i(VVY) i(VVX) v(JCY) v(JCX) i(VCY) i(VCX)
-.control
-* inject voltage, then current, in each loop with the other closed
-alter VVINJ ac = 1
-ac dec 10 1 100meg
-let tv = -v(JVY)/v(JVX)
-alter VVINJ ac = 0
-alter IVINJ ac = 1
-ac dec 10 1 100meg
-let ti = i(VVY)/i(VVX)
-let tv = ac1.tv
-wrdata loop_voltage.txt tv ti
-alter IVINJ ac = 0
-alter VCINJ ac = 1
-ac dec 10 1 100meg
-let tv = -v(JCY)/v(JCX)
-alter VCINJ ac = 0
-alter ICINJ ac = 1
-ac dec 10 1 100meg
-let ti = i(VCY)/i(VCX)
-let tv = ac3.tv
-wrdata loop_current.txt tv ti
-.endc
-.end
-"
-}
-
-# Deck of the core's blocks, held at the regulator's operating point. The operating point is a
-# dict of vdd, vout, gate, g and fb; units is a list of MIM unit sizes {width length}.
-proc characterise::block_deck {title head operating units ota_path source_path} {
-    variable source_high
+# Parameters of the block deck. The operating point is a dict of vout, gate, g and fb, and size
+# is the MIM unit's {width length}.
+proc characterise::block_parameters {vdd iload operating size} {
     variable iref
-    variable step_iref
+    variable source_high
     variable step_gate
     variable step_ta
     variable step_rail
@@ -515,294 +416,36 @@ proc characterise::block_deck {title head operating units ota_path source_path} 
     variable drive_ta
     variable drive_fb
     variable step_shunt_gate
+    variable step_iref
     variable frequency
     variable frequency_upper
     variable frequency_filter
-    dict with operating {}
-
-    # One MIM unit of each size, for the corner's unit capacitance
-    set unit_lines {}
-    set unit_prints {}
-    set index 0
-    foreach size $units {
-        incr index
-        lassign $size width length
-        lappend unit_lines "VUNIT$index unit$index 0 dc 0 ac 1" \
-            "XUNIT$index unit$index 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
-        lappend unit_prints unit${index}_im "imag(-i(VUNIT$index))"
+    foreach name {vout gate g fb} {
+        if {![dict exists $operating $name]} {
+            measure::fail "the operating point has no $name"
+        }
     }
-
-    set gate_up [expr {$gate + $step_gate}]
-    set gate_down [expr {$gate - $step_gate}]
-    return "$head
-* supply through pin and bond wire, pin current measured
-VSUP vsupply 0 dc {vdd} ac 0
-RPIN vsupply vbond 2
-LBOND vbond vpin 2n
-VPIN vpin VIN 0
-
-* rail held at the regulator's level
-VHOLD VOUT 0 dc [format %.12g $vout] ac 0
-
-* references, and VB from two diodes as in the start-up
-VVREF vrefsource 0 0.9
-RVREF vrefsource VREF 10k
-IIREF 0 IREF dc [format %.12g $iref] ac 0
-IVB vsupply VB 1u
-XVB1 VB VB VBMID 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XVB2 VBMID VBMID 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-
-* source gate held at DC and open above 1 Hz, so that it follows VIN through CDEC
-VGATE gatebias 0 dc [format %.12g $gate]
-LGATE gatebias GATE 1e9
-IGATE 0 GATE dc 0 ac 0
-
-* TA1's input at REF plus a difference
-ESENSE sensebase 0 IREF 0 1
-VDIFF SENSEGM sensebase dc 0 ac 0
-
-* shunt gate held through a resistor that opens for the clamp, and FB held
-VG ghold 0 dc [format %.12g $g] ac 0
-RGH ghold G 1
-IG 0 G dc 0
-VFB FB 0 dc [format %.12g $fb] ac 0
-VRET RET 0 0
-
-XCORE VIN VOUT VREF FB IREF GATE G G SENSE SENSEGM REF VB RET 0 alphashunt_core
-
-* divider alone
-VDIVIDER dvout 0 dc [format %.12g $vout]
-XDIVIDER dvout dfb 0 divider
-
-* MIM units
-[join $unit_lines \n]
-
-.control
-* Print ten digits, because the source's DC conductance moves the pin current by nA
-set numdgt=10
-
-* pin current with M1 off
-alter VGATE dc = [format %.12g $vdd]
-op
-[point_prints idle]
-let pin_idle = idle_pin
-set pin_idle = \"\$&pin_idle\"
-
-* regulator's operating point
-alter VGATE dc = [format %.12g $gate]
-op
-[point_prints base]
-[prints {divider_current -i(VDIVIDER) divider_fb v(dfb)}]
-let current_base = base_pin - \$pin_idle
-set current_base = \"\$&current_base\"
-
-* source admittance with the rail driven, and the shunt gate's share
-alter VHOLD ac = 1
-ac lin 1 $frequency $frequency
-[prints [concat {y1_re real(-i(VPIN)) y1_im imag(-i(VPIN)) rail_re real(-i(VHOLD)) rail_im imag(-i(VHOLD))
-    g_rail_im imag(i(VG))} $unit_prints]]
-ac dec 5 1e4 $frequency_upper
-let y1 = -i(VPIN)
-wrdata $source_path y1
-alter VHOLD ac = 0
-
-* supply drive, rail held
-alter VSUP ac = 1
-ac lin 1 $frequency $frequency
-[prints {
-    follow_re real(v(GATE)/v(VIN)) follow_im imag(v(GATE)/v(VIN))
-    yin_re real(i(VHOLD)/v(VIN)) yin_im imag(i(VHOLD)/v(VIN))
-    yvin_re real(i(VPIN)/v(VIN)) yvin_im imag(i(VPIN)/v(VIN))}]
-alter VSUP ac = 0
-
-* source gate node
-alter IGATE ac = 1
-ac lin 1 $frequency $frequency
-[prints {ygate_im imag(1/v(GATE))}]
-alter IGATE ac = 0
-
-* shunt gate node
-alter VG ac = 1
-ac lin 1 $frequency $frequency
-[prints {yg_im imag(-i(VG)/v(G))}]
-alter VG ac = 0
-
-* TA1's input filter
-alter VDIFF ac = 1
-ac lin 1 $frequency_filter $frequency_filter
-[prints {zsense_re real(-1/i(VDIFF)) zsense_im imag(-1/i(VDIFF))}]
-alter VDIFF ac = 0
-
-* OTA transconductance over frequency, shunt gate held
-alter VFB ac = 1
-ac dec 10 1e4 1e9
-let gm_ota = -i(VG)
-wrdata $ota_path gm_ota
-alter VFB ac = 0
-
-* source gate steps
-alter VGATE dc = [format %.12g $gate_up]
-op
-[point_prints gate_up]
-let current_up = gate_up_pin - \$pin_idle
-set current_up = \"\$&current_up\"
-alter VGATE dc = [format %.12g $gate_down]
-op
-[point_prints gate_down]
-let gm_estimate = (gate_down_pin - \$current_up - \$pin_idle) / [format %.12g [expr {2 * $step_gate}]]
-
-* Find the source at [format %.6g $source_high] A by secant steps from a square law through the operating point
-let gate_previous = [format %.12g $gate]
-let current_previous = \$current_base
-let overdrive = 2 * current_previous / gm_estimate
-let gate_next = gate_previous - overdrive * (sqrt([format %.12g $source_high] / current_previous) - 1)
-set gate_previous = \"\$&gate_previous\"
-set current_previous = \"\$&current_previous\"
-set gate_next = \"\$&gate_next\"
-repeat 4
-  alter VGATE dc = \$gate_next
-  op
-  let current_now = i(VPIN) - \$pin_idle
-  let error_now = current_now - [format %.12g $source_high]
-  if abs(error_now) > [format %.6g [expr {1e-4 * $source_high}]]
-    let slope = (current_now - \$current_previous) / (\$gate_next - \$gate_previous)
-    let gate_new = \$gate_next - error_now / slope
-    set gate_previous = \"\$gate_next\"
-    set current_previous = \"\$&current_now\"
-    set gate_next = \"\$&gate_new\"
-  end
-end
-alter VGATE dc = \$gate_next
-op
-[point_prints high]
-let gate_high = high_gate
-set gate_high = \"\$&gate_high\"
-let gate_high_up = gate_high + [format %.12g $step_gate]
-set gate_high_up = \"\$&gate_high_up\"
-let gate_high_down = gate_high - [format %.12g $step_gate]
-set gate_high_down = \"\$&gate_high_down\"
-alter VHOLD ac = 1
-ac lin 1 $frequency $frequency
-[prints {high_y1_re real(-i(VPIN)) high_y1_im imag(-i(VPIN))}]
-alter VHOLD ac = 0
-alter VSUP ac = 1
-ac lin 1 $frequency $frequency
-[prints {high_follow_re real(v(GATE)/v(VIN)) high_yin_re real(i(VHOLD)/v(VIN)) high_yin_im imag(i(VHOLD)/v(VIN))}]
-alter VSUP ac = 0
-alter VGATE dc = \$gate_high_up
-op
-[point_prints high_up]
-alter VGATE dc = \$gate_high_down
-op
-[point_prints high_down]
-
-* TA1 output resistance
-alter VGATE dc = [format %.12g [expr {$gate + $step_output}]]
-op
-[point_prints output_up]
-alter VGATE dc = [format %.12g $gate]
-
-* TA1 transconductance and limits
-alter VDIFF dc = [format %.12g $step_ta]
-op
-[point_prints ta_up]
-alter VDIFF dc = [format %.12g [expr {-$step_ta}]]
-op
-[point_prints ta_down]
-alter VDIFF dc = [format %.12g $drive_ta]
-op
-[point_prints ta_high]
-alter VDIFF dc = [format %.12g [expr {-$drive_ta}]]
-op
-[point_prints ta_low]
-alter VDIFF dc = 0
-
-* shunt device steps
-alter VG dc = [format %.12g [expr {$g + $step_gate}]]
-op
-[point_prints shunt_up]
-alter VG dc = [format %.12g [expr {$g - $step_gate}]]
-op
-[point_prints shunt_down]
-alter VG dc = [format %.12g [expr {$g + $step_shunt_gate}]]
-op
-[point_prints shunt_second]
-alter VG dc = [format %.12g $g]
-alter VHOLD dc = [format %.12g [expr {$vout + $step_rail}]]
-op
-[point_prints rail_up]
-alter VHOLD dc = [format %.12g [expr {$vout - $step_rail}]]
-op
-[point_prints rail_down]
-alter VHOLD dc = [format %.12g $vout]
-
-* OTA transconductance, limits, and output resistance with G lowered, clear of the clamp
-alter VFB dc = [format %.12g [expr {$fb + $step_fb}]]
-op
-[point_prints fb_up]
-alter VFB dc = [format %.12g [expr {$fb - $step_fb}]]
-op
-[point_prints fb_down]
-alter VFB dc = [format %.12g [expr {$fb - $drive_fb}]]
-op
-[point_prints fb_low]
-alter VFB dc = [format %.12g [expr {$fb + $drive_fb}]]
-op
-[point_prints fb_high]
-alter VFB dc = [format %.12g $fb]
-alter VG dc = [format %.12g [expr {$g - $step_output}]]
-op
-[point_prints ota_down]
-alter VG dc = [format %.12g $g]
-
-* diode law
-alter IIREF dc = [format %.12g [expr {$iref + $step_iref}]]
-op
-[point_prints ref_up]
-alter IIREF dc = [format %.12g [expr {$iref - $step_iref}]]
-op
-[point_prints ref_down]
-alter IIREF dc = [format %.12g $iref]
-
-* clamp, shunt gate released and the OTA pulling it up
-alter RGH = 1e12
-alter VFB dc = [format %.12g [expr {$fb - $drive_fb}]]
-op
-[point_prints clamp]
-alter IG dc = [format %.12g $step_clamp]
-op
-[point_prints clamp_up]
-alter IG dc = [format %.12g [expr {-$step_clamp}]]
-op
-[point_prints clamp_down]
-.endc
-.end
-"
-}
-
-# Print the node voltages and branch currents of one operating point under a prefix
-proc characterise::point_prints {prefix} {
-    variable point_vectors
-    set named {}
-    foreach {name expression} $point_vectors {
-        lappend named ${prefix}_$name $expression
-    }
-    return [prints $named]
+    lassign $size width length
+    return [list vdd $vdd iload $iload \
+        vout_0 [dict get $operating vout] gate_0 [dict get $operating gate] \
+        g_0 [dict get $operating g] fb_0 [dict get $operating fb] \
+        unit_width $width unit_length $length iref_0 $iref source_high $source_high \
+        step_gate $step_gate step_ta $step_ta step_rail $step_rail step_fb $step_fb \
+        step_output $step_output step_clamp $step_clamp drive_ta $drive_ta drive_fb $drive_fb \
+        step_shunt_gate $step_shunt_gate step_iref $step_iref \
+        f_probe $frequency f_upper $frequency_upper f_filter $frequency_filter]
 }
 
 # Names that the block deck prints
-proc characterise::block_names {unit_count} {
-    variable point_vectors
-    set names {divider_current divider_fb y1_re y1_im rail_re rail_im g_rail_im
+proc characterise::block_names {} {
+    variable point_names
+    set names {divider_current divider_fb y1_re y1_im rail_re rail_im g_rail_im unit_im
         follow_re follow_im yin_re yin_im yvin_re yvin_im ygate_im yg_im zsense_re zsense_im
         high_y1_re high_y1_im high_follow_re high_yin_re high_yin_im}
-    for {set index 1} {$index <= $unit_count} {incr index} {
-        lappend names unit${index}_im
-    }
     foreach prefix {idle base gate_up gate_down high high_up high_down output_up
             ta_up ta_down ta_high ta_low shunt_up shunt_down shunt_second rail_up rail_down
             fb_up fb_down fb_low fb_high ota_down ref_up ref_down clamp clamp_up clamp_down} {
-        foreach {name expression} $point_vectors {
+        foreach name $point_names {
             lappend names ${prefix}_$name
         }
     }
@@ -826,8 +469,7 @@ proc characterise::positive {name value} {
 }
 
 # Derive the card from the top level's operating point and the block deck's figures. The OTA's
-# transconductance over frequency comes as {frequencies values}, the MIM unit capacitances as a
-# list in the order of the block deck's units.
+# transconductance and the source's output admittance over frequency come as {frequencies values}.
 proc characterise::derive_card {top block ota source} {
     variable pi
     variable source_high

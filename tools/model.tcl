@@ -3,16 +3,6 @@
 
 source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 
-# Run one deck in the run folder and give its listing, failing when ngspice fails
-proc run_deck {folder name text} {
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-    puts stderr "model: running $name.sp"
-    return [measure::run_ngspice $folder $name]
-}
-
 # Take the figures of a listing, naming its log on failure
 proc figures_of {folder name listing names} {
     if {[catch {characterise::listing_figures $listing $names} figures]} {
@@ -46,9 +36,6 @@ measure::main model {
     if {![file isfile $osdi]} {
         measure::fail "the compiled model $osdi is missing; run make model first"
     }
-    set cells [file join $root cells alphashunt.spice]
-    set frontend [file join $root benches frontend.inc]
-    set operating [file join $root benches operating.inc]
     set channel [open $netlist r]
     set netlist_text [read $channel]
     close $channel
@@ -61,15 +48,12 @@ measure::main model {
     set conditions [list vdd $vdd iload $iload cload 0]
 
     # Transistors' top level
-    set head [characterise::deck_head "alphashunt top level for the model at $corner" \
-        [list $header $netlist $cells $frontend $operating] $conditions]
-    set listing [run_deck $folder top [characterise::top_deck top $head]]
+    set listing [characterise::run_deck $folder top "alphashunt top level for the model at $corner" \
+        [list $header $netlist] $conditions]
     set top [figures_of $folder top $listing [characterise::top_names]]
 
     # Transistors' loop gains
-    set head [characterise::deck_head "alphashunt loop gains for the model at $corner" \
-        [list $header $netlist $cells $frontend] $conditions]
-    run_deck $folder loop [characterise::loop_deck loop $head]
+    characterise::run_deck $folder loop "alphashunt loop gains for the model at $corner" [list $header $netlist] $conditions
     foreach loop {voltage current} {
         lassign [measure::read_wrdata [file join $folder loop_$loop.txt] 2 complex] frequencies voltage_ratios current_ratios
         set gains [lmap voltage_ratio $voltage_ratios current_ratio $current_ratios {
@@ -78,28 +62,20 @@ measure::main model {
         set loop_figures($loop) [measure::loop_figures $frequencies $gains]
     }
 
-    # Blocks at the regulator's operating point, with one MIM unit of each size in the core
+    # Blocks at the regulator's operating point, with one MIM unit of the core's size
     set units [characterise::mim_units $netlist_text alphashunt_core]
-    set sizes [lsort -unique [concat {*}[dict values $units]]]
-    set operating_point [dict create vdd $vdd vout [dict get $top top_vout] gate [dict get $top top_gate] \
+    set size [characterise::unit_size $units]
+    set operating_point [dict create vout [dict get $top top_vout] gate [dict get $top top_gate] \
         g [dict get $top top_g] fb [dict get $top top_fb]]
-    set head [characterise::deck_head "alphashunt blocks for the model at $corner" [list $header $netlist] \
-        [list vdd $vdd iload $iload]]
-    set ota_path [file join $folder ota_gm.txt]
-    set source_path [file join $folder source_y1.txt]
-    set listing [run_deck $folder blocks [characterise::block_deck blocks $head $operating_point $sizes $ota_path $source_path]]
-    set block [figures_of $folder blocks $listing [characterise::block_names [llength $sizes]]]
-    lassign [characterise::derive_card $top $block [measure::read_wrdata $ota_path 1 complex] \
-        [measure::read_wrdata $source_path 1 complex]] card extra
+    set listing [characterise::run_deck $folder blocks "alphashunt blocks for the model at $corner" [list $header $netlist] \
+        [characterise::block_parameters $vdd $iload $operating_point $size]]
+    set block [figures_of $folder blocks $listing [characterise::block_names]]
+    lassign [characterise::derive_card $top $block [measure::read_wrdata [file join $folder ota_gm.txt] 1 complex] \
+        [measure::read_wrdata [file join $folder source_y1.txt] 1 complex]] card extra
 
     # Read the MIM capacitance of each capacitor from the netlist
     set omega [expr {2 * $characterise::pi * $characterise::frequency}]
-    set unit_capacitance {}
-    set index 0
-    foreach size $sizes {
-        incr index
-        dict set unit_capacitance $size [expr {[dict get $block unit${index}_im] / $omega}]
-    }
+    set unit_capacitance [dict create $size [expr {[dict get $block unit_im] / $omega}]]
     set mim {}
     foreach {label net_a net_b} {cdec GATE VIN cg G GND cout VOUT GND cfilt x2_sense_filtered GND} {
         dict set mim $label [characterise::mim_capacitance $units $net_a $net_b $unit_capacitance]
@@ -112,8 +88,7 @@ measure::main model {
     close $channel
 
     # Model in the same front end
-    set head [characterise::deck_head "alphashunt model at $corner" [list $header $frontend] $conditions]
-    set listing [run_deck $folder model [characterise::model_deck model $head $card_path]]
+    set listing [characterise::run_deck $folder model "alphashunt model at $corner" [list $header $card_path] $conditions]
     set warnings [characterise::card_warnings $listing alphashunt_card]
     if {[llength $warnings] > 0} {
         measure::fail "ngspice warned about the card: [lindex $warnings 0] (see [file join $folder model.log])"

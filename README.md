@@ -205,7 +205,7 @@ on the list of open items in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block, with the reason for each size beside the device |
-| benches | ngspice testbenches and the shared testbench front end |
+| benches | ngspice testbenches, the shared testbench front end, and the model bench's decks in benches/model |
 | model | The Verilog-A model of the regulator |
 | tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check, the model's characterisation, the sweeps, the plots and the datasheet table |
 | tests | tcltest suite, its inputs in tests/cases, and the planted faults in tests/faults |

@@ -77,7 +77,7 @@ The architecture gives no figure for vsg1_0, vsg2_0, gds2, ro_ta, ro_ota, fp_ota
 
 ## Characterisation
 
-The model bench derives every parameter of the card from the extracted core at its corner. The source's parameters are measured as follows:
+The model bench derives every parameter of the card from the extracted core at its corner. Its decks are in benches/model: top.sp (the transistors' top level), loop.sp (their loop gains), blocks.sp (the core's blocks held at the top level's operating point) and model.sp (the card in the same front end). For each, tools/model.tcl writes a wrapper into the run folder that includes the corner's header and netlist and the deck, and sets the corner's supply and load as parameters, and for blocks.sp also the operating point, the MIM unit's size and the measurement's steps. You can run such a wrapper again with `ngspice -b` in its folder. The source's parameters are measured as follows:
 
 | Parameter | Measurement |
 |---|---|
