@@ -367,3 +367,40 @@ high, and its operating point needed the transistors' rail as a nodeset. Both
 conductances now act about the characterised voltages, and each diode
 conducts 1 nS at 0 V, so the operating point converges from zero at every
 corner and the input current agrees within 4 uA.
+
+Plots failed on a machine without a locale
+------------------------------------------
+
+With LANG and LC_ALL unset, ``make test`` failed three plot tests, because
+gnuplot warned that it could not convert the degree sign. Tcl then takes its
+system encoding as ISO 8859-1, so ``exec`` sent the corner labels' degree sign
+as one byte to a script that declares UTF-8. In the C locale, gnuplot also warns
+on ``set encoding utf8`` itself. tools/plots.tcl now writes the script to
+gnuplot on a channel set to UTF-8 and runs gnuplot with LC_ALL=C.UTF-8, so the
+plots are the same under any locale. The test plots-program-locale draws every
+plot with the locale unset.
+
+make sim stopped on a fresh clone
+---------------------------------
+
+``make sim`` and ``make bench`` stopped with "there is no file
+build/layout/alphashunt_core.gds" on a fresh clone, because only CI built the
+layout and the model before its benches. The GDS and the compiled model are
+now file targets built from layout/alphashunt_core.tcl and model/alphashunt.va,
+and every target that runs a bench or the sign-off depends on them. They are
+rebuilt only when missing or older than their source.
+
+Block deck written by a script
+------------------------------
+
+The model bench's decks were written as text by tools/characterise.tcl, the
+block deck by a procedure of 277 lines, so they could not be read or run as
+decks. They are now plain decks in benches/model, which the bench includes
+from a short wrapper that sets the corner's header and netlist, the
+operating point, the MIM unit's size and the measurement's steps as
+parameters. ngspice passes a parameter with an error of up to one unit in the
+last place, which moves the block deck's first operating point by about
+1e-9. TA1's output resistance and offset rest on a current difference of about
+50 pA, so they move by 1e-5 (vos_ta_mv 0.076807 to 0.076806 at tt), and every
+other printed figure is unchanged. The deck measures one size of MIM unit, and
+the bench fails on a core with more than one.
