@@ -188,3 +188,85 @@ gives each finding with the row, bench or run that now covers it.
        0.47 mS to 0.68 mS, which is 0.75 pF to 1.1 pF, over the 0.6 pF budget,
        and rejection at 100 MHz still clears 30 dB.
      - Row psr on the drawn core
+
+Review of the macro plan
+------------------------
+
+The plan for the macro (the reverse-supply switch, the on-chip reference, the
+trim with its logic, and the drawn macro) was read from the specification, the
+plan, the kit notes and the regulator's cells, and worked by hand against the
+kit's model files and the regulator's recorded runs. The rows named here are
+rows of ``signoff/alphashunt_macro.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The IREF window of 10 uA to 14 uA was narrower than the resistor's own
+       spread. res_high_po moves 12.5 % at its corners and -3 % to +6 % over
+       temperature, so a V/R current spreads 1.405 to 1 between the ss_low
+       and ff_high crossings, and a PTAT current 2 to 1 over the corners.
+     - major
+     - Window of 10 uA to 16 uA, centred near 12.5 uA. The reference makes
+       IREF from a voltage that follows res_high_po's temperature
+       coefficient across a res_high_po. The zero-load input current is held
+       to the specification's 700 uA at every corner.
+     - Own rows iref_min and iref_max at every corner, at the ss_low and
+       ff_high crossings and at 3 sigma of 30 samples. The ramp row at the
+       corner of lowest IREF. The input_current row at every corner.
+   * - M2
+     - Listing the macro as the configuration's cell would put its rows on a
+       schematic core with no wire loads, because a listed parent hides its
+       child's layout.
+     - major
+     - The configuration lists the leaf cells, the core with its layout key,
+       and the decks include the macro's top level. The macro's new routes
+       (VINT, VREF, IREF) carry estimated wire loads beside the schematic-only
+       cells.
+     - Own rows extracted_BENCH print 1 when each bench's netlist holds the
+       extracted core. Row psr on the macro, compared with the regulator's
+       38.8 dB at ff_hot_3v0 in the README.
+   * - M3
+     - Code 31 on a high part reached 1.95 V with a 0.35 % trim step.
+     - major
+     - Steps of 0.2 % (0.17 % to 0.23 %).
+     - The trim is not built yet. It stands on the pending list.
+   * - M4
+     - Resetting the trim register from PGOOD dropped or erased the trim.
+     - major
+     - POR_N resets the register, and PGOOD low only forces tap 16.
+     - The trim is not built yet. It stands on the pending list.
+   * - M5
+     - The regulator's CI took 158 CPU-minutes, which left no room for the
+       macro's mismatch rows at five corners on a two-core machine.
+     - major
+     - CI prints the user plus system time of each configuration, and the
+       README records it. The macro's mismatch rows run at the corner where
+       each is worst, with the reason beside the row. The 1 ms supply ramp
+       and the supply dip run outside CI (``make events``).
+     - CI's log, and doc/supply_events.rst
+   * - M6
+     - VREF's rejection of 60 dB would cost up to 1.4 dB of the macro's
+       supply rejection at the regulator's 38.8 dB.
+     - minor
+     - VREF at least 66 dB below VINT from DC to 100 MHz.
+     - Own row vref_rejection at every corner
+   * - M7
+     - With 30 mV across the series switch, two cross-coupled well switches
+       both stay off, and the well sits a junction drop below the pin.
+     - minor
+     - The pin-side well switch is gated from GND.
+     - Own rows switch_drop, reverse_pin_current, reverse_vout and
+       overstress_reverse_5v at every corner
+   * - M8
+     - FB has no path that no switch gates, while tap 16's switch may stay
+       open until VOUT passes 1.3 V at ss and -40 C.
+     - minor
+     - A resistor of about 1 Mohm from tap 16 to FB.
+     - The trim is not built yet. It stands on the pending list.
