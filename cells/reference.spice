@@ -1,0 +1,88 @@
+* Bandgap reference
+.subckt reference VINT VREF IREF GND
+
+* core mirror, each leg two 8/20 devices in series
+XMA1 AM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 2 uA at 0.8 V of overdrive, 320 um2 a leg, so the legs match to 0.2 %
+XMA2 A VP AM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half of the leg
+XMB1 BM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ core unit
+XMB2 B VP BM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+
+* PNP pair, 1 to 24
+XQ1 GND GND A sky130_fd_pr__pnp_05v5_W3p40L3p40 $ centre of the 5 by 5 array
+XQ2_1 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring of 24 around Q1
+XQ2_2 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_3 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_4 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_5 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_6 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_7 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_8 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_9 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_10 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_11 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_12 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_13 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_14 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_15 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_16 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_17 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_18 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_19 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_20 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_21 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_22 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_23 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_24 GND GND E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* PTAT and CTAT halves of the core current
+XR3A B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ four in parallel, 69 kohm, at the width of R1 and R4 so that the ratios hold when the poly width moves
+XR3B B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ R3 segment
+XR3C B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ R3 segment
+XR3D B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ R3 segment
+XR1A A GND GND sky130_fd_pr__res_high_po w=0.35 l=841 $ VBE over 0.7 Mohm, weighted so that the leg current tracks the poly's TC
+XR1B B GND GND sky130_fd_pr__res_high_po w=0.35 l=841 $ same as R1A
+
+* error amplifier, output on VP
+XMT S VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA tail
+XMIA DA A S S sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 2000 um2, offset 0.4 mV at one sigma
+XMIB DB B S S sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ input pair
+XMNA DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 0.3 V of overdrive, so the loads add little offset
+XMNA2 PD DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ load mirror
+XMNB DB DB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ load diode
+XMNB2 VP DB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ sink on VP
+XMPD PD PD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ output mirror diode
+XMPO VP PD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ source on VP
+
+* VREF mix, core current and a VBE
+XMRA1 VRM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two core units into the mix
+XMRA2 VR VP VRM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMRB1 VRM2 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ core unit
+XMRB2 VR VP VRM2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XME E3 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA, biases Q3
+XQ3 GND GND E3 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ VBE term of VREF
+XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=249.1 $ with R5, 81 % of the core voltage and 19 % of VBE
+XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=501.3 $ mixing resistor
+
+* VREF low-pass
+XRF VR VREF GND sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
+XCF1 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ three units, 5.4 pF, pole near 30 kHz
+XCF2 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF3 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+
+* IREF, six core currents
+XMI1 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same W/L as a core unit in a quarter of its length
+XMI2 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI3 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI4 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI5 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI6 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+
+* start-up
+XMSU1 SU1 GND VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series pull SU up from VINT alone, well under a uA
+XMSU2 SU2 GND SU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMSU3 SU3 GND SU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMSU4 SU GND SU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMD2 SU S D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode from the tail node, which only a running core lifts, so D1 stays near 1 V
+XMD1 D1 VR GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VR passes about 0.5 V
+XMK VP SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ kick on VP
+.ends
