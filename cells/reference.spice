@@ -1,11 +1,13 @@
 * Bandgap reference
 .subckt reference VINT VREF IREF GND
 
-* core mirror, each leg two 8/20 devices in series
+* core mirror, each leg two 8/20 devices in series under a cascode
 XMA1 AM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 2 uA at 0.8 V of overdrive, 320 um2 a leg, so the legs match to 0.2 %
-XMA2 A VP AM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half of the leg
+XMA2 AMC VP AM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half of the leg
+XMAC A VC AMC AMC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode in a well of its own, so VP need not move against VINT. L 8 um, because at 2 um impact ionization at 3.7 V adds a quarter to its drain current at ff and 5.5 V
 XMB1 BM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ core unit
-XMB2 B VP BM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMB2 BMC VP BM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMBC B VC BMC BMC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode
 
 * PNP pair, 1 to 24
 XQ1 GND GND A sky130_fd_pr__pnp_05v5_W3p40L3p40 $ centre of the 5 by 5 array
@@ -50,32 +52,46 @@ XMNA DA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd
 XMNA2 PD DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ load mirror
 XMNB DB DB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ load diode
 XMNB2 VP DB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ sink on VP
-XMPD PD PD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ output mirror diode
-XMPO VP PD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ source on VP
+XMPD PD PD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ same current density as a core leg, so PD sits at VP and both NMOS outputs see the same drain voltage and impact ionization
+XMPO VP PD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ source on VP
+
+* cascode bias
+XMCS VCS VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA
+XMCN1 VCS VCS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ sink diode
+XMCN2 VC VCS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 1 uA out of VC
+XMCD VC VC VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ W/L 1/20 at 1 uA leaves about 0.9 V across each stack, just over its overdrive, and keeps the sink on VC saturated at 3.0 V
+XCVC VINT VC sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds VC to VINT above the diode's pole near 300 kHz
 
 * VREF mix, core current and a VBE
 XMRA1 VRM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two core units into the mix
-XMRA2 VR VP VRM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMRA2 VRMC VP VRM VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMRAC VR VC VRMC VRMC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode
 XMRB1 VRM2 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ core unit
-XMRB2 VR VP VRM2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMRB2 VRM2C VP VRM2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lower half
+XMRBC VR VC VRM2C VRM2C sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode
 XME E3 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA, biases Q3
 XQ3 GND GND E3 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ VBE term of VREF
-XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=249.1 $ with R5, 81 % of the core voltage and 19 % of VBE
-XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=501.3 $ mixing resistor
+XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=248.5 $ with R5, 81 % of the core voltage and 19 % of VBE
+XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=500 $ mixing resistor
 
 * VREF low-pass
-XRF VR VREF GND sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
-XCF1 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ three units, 5.4 pF, pole near 30 kHz
+XRF VR VREF GND sky130_fd_pr__res_high_po w=0.35 l=1400 $ 1.4 Mohm
+XCF1 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ three units, 5.4 pF, pole near 20 kHz
 XCF2 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF3 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 
 * IREF, six core currents
-XMI1 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same W/L as a core unit in a quarter of its length
-XMI2 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
-XMI3 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
-XMI4 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
-XMI5 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
-XMI6 IREF VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI1 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same W/L as a core unit in a quarter of its length
+XMI2 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI3 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI4 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI5 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+XMI6 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ IREF unit
+
+* IREF output filter
+XMIC IO VC IM IM sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ cascode for the six legs, in a well of its own on IM so that its drain junction does not face VINT
+XRI IO IREF GND sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, with CI a pole near 1.8 MHz on the legs' drain coupling from VINT
+XCI IO GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * start-up
 XMSU1 SU1 GND VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series pull SU up from VINT alone, well under a uA
