@@ -41,14 +41,14 @@ XR3A B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ four in parallel, 69 ko
 XR3B B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ R3 segment
 XR3C B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ R3 segment
 XR3D B E2 GND sky130_fd_pr__res_high_po w=0.35 l=274.6 $ R3 segment
-XR1A A GND GND sky130_fd_pr__res_high_po w=0.35 l=841 $ VBE over 0.7 Mohm, weighted so that the leg current tracks the poly's TC
+XR1A A GND GND sky130_fd_pr__res_high_po w=0.35 l=841 $ VBE over 0.84 Mohm, weighted against R3 so that the leg current is flat in temperature, a voltage that tracks the poly over a poly resistor
 XR1B B GND GND sky130_fd_pr__res_high_po w=0.35 l=841 $ same as R1A
 
 * error amplifier, output on VP
-XMT S VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA tail
+XMT S VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA tail. A 4 uA tail latched with VP near ground, because the tail is fed from VP
 XMIA DA A S S sky130_fd_pr__pfet_g5v0d10v5 w=200 l=20 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 4000 um2, offset 0.27 mV at one sigma
 XMIB DB B S S sky130_fd_pr__pfet_g5v0d10v5 w=200 l=20 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ input pair
-XMNA DA DA NA GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ loads are two 4/20 in series, L 40 um, so that their offset is a third of the pair's
+XMNA DA DA NA GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ loads are two 4/20 in series, L 40 um, which halves their share of the offset
 XMNAS NA DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ lower half of the load diode
 XMNA2 PD DA NA2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ load mirror
 XMNA2S NA2 DA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ lower half
@@ -75,8 +75,8 @@ XMRB2 VRM2C VP VRM2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 nf=1 ad=2.32 as=2
 XMRBC VR VC VRM2C VRM2C sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ cascode
 XME E3 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half a unit, 1 uA, biases Q3
 XQ3 GND GND E3 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ VBE term of VREF
-XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=247.8 $ with R5, 0.67 V from two core currents and a third of Q3's VBE
-XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=498.7 $ mixing resistor
+XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=248.2 $ with R5, 0.67 V from two core currents and a third of Q3's VBE
+XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=499.5 $ mixing resistor
 
 * VREF low-pass
 XRF VR VREF GND sky130_fd_pr__res_high_po w=0.35 l=1400 $ 1.4 Mohm
