@@ -367,3 +367,82 @@ high, and its operating point needed the transistors' rail as a nodeset. Both
 conductances now act about the characterised voltages, and each diode
 conducts 1 nS at 0 V, so the operating point converges from zero at every
 corner and the input current agrees within 4 uA.
+
+Reference moved with the transistor corner
+------------------------------------------
+
+The first reference cell drew R3 at 0.69 um and R1, R4 and R5 at 0.35 um.
+At 27 C and typical resistors, VREF read 0.8938 V at ss and 0.9069 V at ff
+against 0.9001 V at tt, although the mirror ratio and the PNPs moved by less
+than 0.1 %. The kit's transistor corners also move the poly width
+(sw_polycd, 5.5 nm a side at ss), which changes a 0.35 um resistor by about
+twice as much as a 0.69 um one, so the ratio of the PTAT resistor to the
+others followed the corner. R3 is now four 0.35 um segments in parallel, and
+VREF spreads by 0.8 mV between ss and ff in a ``.dc temp`` sweep of the cell
+at each corner.
+
+Reference start-up held on at ss and -40 C
+------------------------------------------
+
+The start-up's detector first stacked a g5v0d10v5 cascode gated from VR on
+the nfet_01v8 detector. At ss, 5.5 V and -40 C the cascode's threshold is
+close to VR's 0.9 V, so it sank less than the pull-up, SU stayed at 0.98 V,
+and the kick device pulled VP down far enough to lift VREF by 26 mV. The
+cascode is now gated from the amplifier's tail node S, which sits 1.4 V to
+2.0 V above ground only while the core runs, and SU stays below 20 mV at every
+corner and temperature.
+
+Reference amplifier latched with a larger tail
+----------------------------------------------
+
+To gain rejection, the amplifier's tail was raised from 1 uA to 4 uA. The
+operating point of the rejection bench then settled with VP at 0.72 V, IREF
+at 42 uA and VREF at 2.7 V. The tail is fed from VP, so with VP low the tail
+carries tens of uA, the load mirrors leave saturation, and the output stage
+can no longer lift VP. The tail is back at 1 uA, where neither the operating
+point nor the start-up transient finds that state at any corner, and the
+rejection comes from the cascodes below.
+
+Reference rejection from the mirrors' output conductance
+--------------------------------------------------------
+
+The first reference gave 55 dB on VREF near 70 kHz and 38 dB on REF at
+100 MHz at tt, against 66 dB and 60 dB. At low frequency VP moved 0.2 % more
+than VINT, which is what the legs' output conductance asks of the loop, and
+above the loop's corner that correction is lost. Every precise leg now has a
+cascode in a well of its own, biased from VC, which a 1.8 pF MIM holds to
+VINT above its diode's pole. IREF passes a cascode and 50 kohm with 1.8 pF to
+ground before the pin, and the VREF low-pass is 1.4 Mohm and 5.4 pF (pole
+near 20 kHz). The cascodes first had L = 2 um, and at ff and 5.5 V impact
+ionization at 3.7 V added a quarter to their drain current, which took IREF
+from 14.3 uA to 11.4 uA. They are now 8 um long. At ff_hot the amplifier's
+offset still moved with VINT (54.6 dB at DC), because its two NMOS outputs
+sat at different drain voltages, PD below VINT by its own diode and VP below
+VINT by a core leg's Vsg, and their impact ionization differed. The PMOS
+diode now runs at a core leg's current density, so PD sits at VP.
+
+Reference mismatch from the amplifier's loads
+---------------------------------------------
+
+With 30 mismatch samples at tt the first cascoded reference gave a VREF sigma
+of 6.6 mV, so mean plus and minus 3 sigma reached 0.882 V to 0.922 V. Runs
+with one device family's mismatch removed at a time showed the g5v0d10v5
+NMOS at 5.3 mV, the PMOS at 2.7 mV and the poly at 2.0 mV. The NMOS were the
+amplifier's loads, whose offset counts in proportion to their
+transconductance. The loads are now two 4/20 devices in series and the input
+pair is 200/20, which gives a sigma of 4.3 mV. The worst rows then read
+0.8825 V (ff with high passives, 125 C, 3.0 V) and 0.9154 V (ss_cold, 27 C,
+5.5 V) against 0.882 V and 0.918 V.
+
+Reference noise
+---------------
+
+VREF's noise from 10 Hz to 100 kHz is 91 uV to 116 uV at the five corners
+(``reference_noise``), so twice VREF alone would exceed the macro's 150 uV.
+At 1 kHz the density is 0.92 uV per root hertz, of which 0.63 uV is the
+flicker noise of Q1's base current, which the kit's W3p40L3p40 model gives
+with af = 1.3. The white part above 1 kHz (about 0.45 uV per root hertz,
+mostly the 24 Q2 units, R3 and the low-pass resistor) adds about 80 uV. A
+lower low-pass pole would slow VREF's start-up beyond the macro's 100 us, so
+this is open. The resistor_noise bench shows that res_high_po gives exactly
+4kTR in ``.noise`` at every corner.
