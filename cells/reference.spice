@@ -103,6 +103,6 @@ XMSU2 SU2 GND SU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=
 XMSU3 SU3 GND SU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMSU4 SU GND SU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMD2 SU S D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode from the tail node, which only a running core lifts, so D1 stays near 1 V
-XMD1 D1 VR GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VR passes about 0.5 V
+XMD1 D1 VREF GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VREF passes about 0.5 V. Its gate is on VREF and not VR, because VR overshoots to 3.8 V while the kick is on
 XMK VP SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ kick on VP
 .ends

@@ -446,3 +446,17 @@ mostly the 24 Q2 units, R3 and the low-pass resistor) adds about 80 uV. A
 lower low-pass pole would slow VREF's start-up beyond the macro's 100 us, so
 this is open. The resistor_noise bench shows that res_high_po gives exactly
 4kTR in ``.noise`` at every corner.
+
+Reference start-up overstressed the detector
+--------------------------------------------
+
+While the kick holds VP low, every leg of the reference runs at several times
+its current, and VR, ahead of the low-pass, peaked at 2.9 V at ss_cold_5v5.
+The detector was an nfet_01v8 with its gate on VR, so its gate saw more than
+1.95 V. A g5v0d10v5 detector of the same strength released the kick later,
+and at ss_cold_5v5 the core was still recovering from its overshoot 100 us
+after the ramp (IREF 19.6 uA, VREF 1.48 V). The nfet_01v8 detector now takes
+its gate from VREF, after the low-pass, which peaks at 1.12 V at most. IREF
+settles within 10 % 4.5 us to 14.9 us after the supply passes 3.0 V at the
+five corners and the two crossings (``reference_startup``), and the detector's
+drain stays below 1.27 V.
