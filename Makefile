@@ -41,9 +41,10 @@ sweeps: $(GDS) $(OSDI)
 plots:
 	tclsh tools/plots.tcl build/signoff/alphashunt/spec doc/plots
 
-# Characteristics table of doc/datasheet.md from both configurations' runs: make datasheet RUN="CI run at 1fe2f53"
+# Characteristics tables of doc/datasheet.md from every configuration's run: make datasheet RUN="CI run at 1fe2f53"
 datasheet:
 	tclsh tools/datasheet.tcl build/signoff/alphashunt/spec build/signoff/alphashunt_core/spec doc/datasheet.md "$(RUN)"
+	tclsh tools/datasheet.tcl -block "macro characteristics" build/signoff/alphashunt_macro/spec build/signoff/alphashunt_reference/spec doc/datasheet.md "$(RUN)"
 
 lock:
 	signoff lock
