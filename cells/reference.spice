@@ -78,11 +78,34 @@ XQ3 GND GND E3 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ VBE term of VREF
 XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=248.2 $ with R5, 0.67 V from two core currents and a third of Q3's VBE
 XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=499.5 $ mixing resistor
 
-* VREF low-pass
-XRF VR VREF GND sky130_fd_pr__res_high_po w=0.35 l=1400 $ 1.4 Mohm
-XCF1 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ three units, 5.4 pF, pole near 20 kHz
+* VREF low-pass, two stages
+XRF1 VR VF GND sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm into all 21 units while the bypass is closed. With the 166 kohm of R4 and R5 that gives 8.5 us, as the single stage had, so the start-up sees the same filter
+XCF0 VF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ keeps the second stage off VR's drain coupling above 400 kHz
+XRF2A VF RFM GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ four in series, 8 Mohm, with CF a pole near 550 Hz
+XRF2B RFM RFN GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
+XRF2C RFN RFO GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
+XRF2D RFO VREF GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
+XCF1 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ twenty units, 36 pF
 XCF2 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF3 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF4 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF5 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF6 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF7 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF8 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF9 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF10 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF11 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF12 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF13 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF14 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF15 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF16 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF17 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF18 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF19 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XCF20 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
+XMBY VF BY VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ bypass of RF2 from power-up until the timer runs out, about 2 kohm against 36 pF
 
 * IREF, six core currents
 XMI1 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same W/L as a core unit in a quarter of its length
@@ -103,6 +126,33 @@ XMSU2 SU2 GND SU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=
 XMSU3 SU3 GND SU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMSU4 SU GND SU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMD2 SU S D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode from the tail node, which only a running core lifts, so D1 stays near 1 V
-XMD1 D1 VREF GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VREF passes about 0.5 V. Its gate is on VREF and not VR, because VR overshoots to 3.8 V while the kick is on
+XMD1 D1 VF GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VF passes about 0.5 V. Its gate is after the first filter stage and not on VR, because VR overshoots to 3.8 V while the kick is on
 XMK VP SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ kick on VP
+
+* bypass timer
+XMBU1 BU1 GND VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series pull BY up from VINT, as on SU
+XMBU2 BU2 GND BU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMBU3 BU3 GND BU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMBU4 BY GND BU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMBO BY TM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ opens the bypass once TM passes its threshold
+XMTC1 TC1 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ sixteen in series, a core leg's current scaled by about 1/160, so TM ramps at the core's pace
+XMTC2 TC2 VP TC1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC3 TC3 VP TC2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC4 TC4 VP TC3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC5 TC5 VP TC4 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC6 TC6 VP TC5 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC7 TC7 VP TC6 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC8 TC8 VP TC7 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC9 TC9 VP TC8 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC10 TC10 VP TC9 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC11 TC11 VP TC10 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC12 TC12 VP TC11 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC13 TC13 VP TC12 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC14 TC14 VP TC13 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC15 TC15 VP TC14 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XMTC16 TM VP TC15 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment
+XCT TM GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+XMTR TM SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ holds TM at ground while the kick is on, because the kick runs every VP leg at several times its current
+XMTK1 TM TM TK GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ two diodes hold TM near 2 V, so the MIM never sees VINT
+XMTK2 TK TK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ lower diode
 .ends
