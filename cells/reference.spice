@@ -80,8 +80,8 @@ XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=499.5 $ mixing resistor
 
 * VREF low-pass, two stages
 XRF1 VR VF GND sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm into all 21 units while the bypass is closed. With the 166 kohm of R4 and R5 that gives 8.5 us, as the single stage had, so the start-up sees the same filter
-XCF0 VF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ keeps the second stage off VR's drain coupling above 400 kHz
-XRF2A VF RFM GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ four in series, 8 Mohm, with CF a pole near 550 Hz
+XCF0 VF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with RF1 a first pole near 1.8 MHz on VR's drain coupling from VINT
+XRF2A VF RFM GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ four in series, 8 Mohm, with the twenty units on VREF a pole near 550 Hz
 XRF2B RFM RFN GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
 XRF2C RFN RFO GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
 XRF2D RFO VREF GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
@@ -105,7 +105,7 @@ XCF17 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF18 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF19 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF20 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
-XMBY VF BY VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ bypass of RF2 from power-up until the timer runs out, about 2 kohm against 36 pF
+XMBY VF BY VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ bypass of RF2 from power-up until the timer runs out, a few kohm against 36 pF
 
 * IREF, six core currents
 XMI1 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same W/L as a core unit in a quarter of its length

@@ -523,15 +523,101 @@ pair is 200/20, which gives a sigma of 4.3 mV. The worst rows then read
 Reference noise
 ---------------
 
-VREF's noise from 10 Hz to 100 kHz is 91 uV to 116 uV at the five corners
+VREF's noise from 10 Hz to 100 kHz was 91 uV to 116 uV at the five corners
 (``reference_noise``), so twice VREF alone would exceed the macro's 150 uV.
-At 1 kHz the density is 0.92 uV per root hertz, of which 0.63 uV is the
-flicker noise of Q1's base current, which the kit's W3p40L3p40 model gives
-with af = 1.3. The white part above 1 kHz (about 0.45 uV per root hertz,
-mostly the 24 Q2 units, R3 and the low-pass resistor) adds about 80 uV. A
-lower low-pass pole would slow VREF's start-up beyond the macro's 100 us, so
-this is open. The resistor_noise bench shows that res_high_po gives exactly
-4kTR in ``.noise`` at every corner.
+The regulator adds about 57 uV, so VREF may take about 65 uV. At 1 kHz the
+density was 0.92 uV per root hertz, of which 0.63 uV is the flicker noise of
+Q1's base current, which the kit's W3p40L3p40 model gives with af = 1.3. The
+resistor_noise bench shows that res_high_po gives exactly 4kTR in ``.noise``
+at every corner.
+
+The noise analysis with a summary per device gives this budget at tt, the
+contributions adding in power.
+
+========================================  ============
+Source                                    uV, 10 Hz to 100 kHz
+========================================  ============
+Q1, almost all base-current flicker       55
+amplifier, eight NMOS loads               49
+amplifier, input pair                     35
+Q2, the 24 units together                 36
+R3                                        27
+low-pass resistor                         24
+amplifier, PMOS output mirror             18
+core mirror, R1B, R4, R5 and Q3           about 25
+total                                     101
+========================================  ============
+
+The amplifier's white noise reaches VREF with a gain of about 5, which is
+VREF's PTAT part over delta VBE, and it is as large as Q1's flicker. More
+current in the core and smaller resistors would lower the PNP and resistor
+shares, but not the amplifier's, and they move VREF's trim and its mismatch
+rows, which have 1 mV and 2.6 mV of margin. A lower low-pass pole reduces
+every white source at once and leaves the operating point as it was, so it
+was taken first.
+
+The low-pass now has two stages. RF1 (50 kohm) feeds VF, which has one MIM
+unit, and RF2 (8 Mohm, four segments) feeds VREF, which has twenty units
+(36 pF), so the output pole is near 550 Hz. An nfet_g5v0d10v5 bypass (XMBY)
+shorts RF2 from power-up. With the bypass closed, RF1 and the 166 kohm of R4
+and R5 drive all 21 units with a time constant of 8.5 us, the same as the
+single stage had, so the kick, the detector and VREF's overshoot behave as
+before. The detector's gate moved from VREF to VF. A timer then opens the
+bypass. TM is held at ground while the kick is on (SU high), then charged by
+sixteen series pfet_g5v0d10v5 units gated from VP, about 1/160 of a core
+leg, into one MIM unit. Once TM passes an NMOS threshold, XMBO pulls BY to
+ground against four weak pull-ups from VINT. Two diode-connected NMOS clamp
+TM near 2 V, so the timer's MIM never sees VINT.
+
+The attempts were:
+
+1. RF1 of 200 kohm and a timer of four series units. RF1 loaded VR, whose
+   source impedance of 166 kohm had been negligible against 1.4 Mohm, so the
+   bypassed filter's time constant became 14 us. The timer opened the bypass
+   21 us after the kick released it, with VREF at 0.835 V, and VREF then
+   crept towards 0.90 V with RF2's time constant of 290 us (0.849 V at
+   100 us at tt).
+2. RF1 of 50 kohm and eight series units. At ff_hot the timer is fastest,
+   because the PMOS current rises and XMBO's threshold falls with
+   temperature, and the bypass opened at 27.7 us with VREF still 1.4 % high
+   after its overshoot.
+3. Sixteen series units. The bypass opens 53 us after the supply starts at
+   ff_hot, 61 us at ff_hot_3v0, 99 us at tt and 139 us at ss_cold and
+   ss_cold_5v5, each time with VREF within 0.1 % of its final value.
+
+With the third, VREF's noise is 50.4 uV to 53.0 uV at the five corners
+(``reference_noise``). The operating point is unchanged to 0.1 mV, because
+VF and VREF carry no current. The bypass's pull-ups add 0.3 uA to the
+cell's own current at 3.0 V and 1.3 uA at 5.5 V.
+
+============  ======  ======  ======  ======  ======  ======  ======  ======
+Corner        VREF    IREF    VREF    REF     IREF    VREF    Noise   Own
+              (V)     (uA)    PSR     PSR     settle  settle  (uV)    current
+                              (dB)    (dB)    (us)    (us)            (uA)
+============  ======  ======  ======  ======  ======  ======  ======  ======
+tt            0.9016  12.37   84.1    66.6    8.1     22.4    51.8    14.4
+ss_cold       0.8996  11.03   80.5    68.2    8.9     25.9    50.4    12.5
+ff_hot        0.8972  14.18   93.3    65.5    6.8     22.0    53.0    17.7
+ss_cold_5v5   0.8997  11.10   104.7   69.9    10.2    10.2    50.4    14.9
+ff_hot_3v0    0.8971  14.13   77.0    63.3    4.0     7.3     52.9    16.0
+============  ======  ======  ======  ======  ======  ======  ======  ======
+
+Both settle times are measured from the moment the supply passes 3.0 V on the
+10 us ramp (``reference_startup``), so VREF is within 2 % at most 36 us after
+the supply starts. During start-up the detector's gate (VF) and VREF peak at
+1.11 V and the detector's drain 1.23 V, at ss_cold_5v5. TM settles at 2.13 V
+at most.
+
+Mismatch (30 samples) gives VREF from 0.8830 V (mean less 3 sigma, ff_hot,
+125 C, 3.0 V) to 0.9154 V (mean plus 3 sigma, ss_cold, 27 C, 5.5 V), and
+IREF from 10.80 uA (ss_cold) to 14.41 uA (ff_hot). At the crossings of
+``alphashunt_reference``, IREF runs from 10.57 uA (ff_high, -40 C, 3.0 V) to
+14.78 uA (ss_low, 125 C, 5.5 V), and VREF from 0.8979 V to 0.9020 V.
+
+Note that the density at 1 kHz is now 0.38 uV to 0.55 uV per root hertz,
+above the output pole, and that Q1's flicker is most of what remains. A core
+with more current in Q1, or Q1 as several units, is the next step if the
+macro's output still misses its 150 uV.
 
 Reference start-up overstressed the detector
 --------------------------------------------
