@@ -11,7 +11,9 @@ XDIVIDER VOUT FBDIVIDER 0 divider
 XSTARTUP VINT VOUT GATE SENSE REF VB 0 startup
 XWIRES VINT VOUT FBOTA GATE SENSE REF VB 0 alphashunt_wires
 XMACROWIRES VINT VREF IREF 0 alphashunt_macro_wires
-.nodeset v(VOUT)=1.8 v(GATE)={vdd-1.6} v(xstartup.ok)=1.8 v(xstartup.en)=0.2 v(xstartup.x)=0
+.nodeset v(VOUT)=1.8 v(VINT)={vdd} v(GATE)={vdd-1.6} v(xstartup.ok)=1.8 v(xstartup.en)=0.2 v(xstartup.x)=0
+.nodeset v(REF)=0.6 v(SENSE)=0.6 v(IREF)=0.6 v(G)=0.7
+.nodeset v(xreference.vp)={vdd-1.9} v(xreference.a)=0.7 v(xreference.b)=0.7 v(xreference.vr)=0.9 v(xreference.su)=0 v(xreference.s)=1.7 v(xreference.vc)={vdd-2.1}
 
 * voltage loop break, divider side JVY, OTA side JVX
 VVY JVY FBDIVIDER 0

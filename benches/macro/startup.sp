@@ -7,7 +7,7 @@ XDUT VIN VOUT 0 alphashunt_macro
 
 * ramp the supply from zero
 .param supplystart=0
-.save v(VOUT) i(VSUP)
+.save v(VOUT) i(VSUP) v(xdut.vref) v(xdut.vint)
 .control
 tran 10n 300u 0 100n uic
 meas tran vout_final avg v(VOUT) from=290u to=300u
@@ -18,6 +18,6 @@ meas tran supply_average avg i(VSUP) from=280u to=300u
 let settle_error_pct = 100 * max(vout_settle_high - vout_final, vout_final - vout_settle_low) / vout_final
 let input_current = -supply_average
 print settle_error_pct input_current
-wrdata startup.txt v(VOUT) i(VSUP)
+wrdata startup.txt v(VOUT) i(VSUP) v(xdut.vref) v(xdut.vint)
 .endc
 .end
