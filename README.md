@@ -205,9 +205,9 @@ on the list of open items in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block, with the reason for each size beside the device |
-| benches | ngspice testbenches, the shared testbench front end, and the model bench's decks in benches/model |
+| benches | ngspice testbenches, the shared testbench front end, the model bench's decks in benches/model, and the macro's benches in benches/macro |
 | model | The Verilog-A model of the regulator |
-| tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check, the model's characterisation, the sweeps, the plots and the datasheet table |
+| tools | Tcl measurement code: the loop gain by double injection, the 1 MHz component of the currents, the overstress check, the extracted-core figure of a run, the model's characterisation, the sweeps, the crossings and supply events, the plots and the datasheet table |
 | tests | tcltest suite, its inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | The sign-off configuration, the locked limits and the open items |
-| doc | The datasheet with its plots, the model, the sweeps and crossings records, the design review and the design notes |
+| signoff | The sign-off configurations of the regulator, its core, the macro and the macro's reference at its crossings, the locked limits and the open items |
+| doc | The datasheet with its plots, the model, the records of the sweeps, crossings and supply events, the design review and the design notes |
