@@ -79,7 +79,7 @@ XR4 VR GND GND sky130_fd_pr__res_high_po w=0.35 l=248.2 $ with R5, 0.67 V from t
 XR5 VR E3 GND sky130_fd_pr__res_high_po w=0.35 l=499.5 $ mixing resistor
 
 * VREF low-pass, two stages
-XRF1 VR VF GND sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm into all 21 units while the bypass is closed. With the 166 kohm of R4 and R5 that gives 8.5 us, as the single stage had, so the start-up sees the same filter
+XRF1 VR VF GND sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm. With the 166 kohm of R4 and R5 and all 21 units behind the closed bypass, VREF charges from below with 8.5 us after the kick
 XCF0 VF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with RF1 a first pole near 1.8 MHz on VR's drain coupling from VINT
 XRF2A VF RFM GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ four in series, 8 Mohm, with the twenty units on VREF a pole near 550 Hz
 XRF2B RFM RFN GND sky130_fd_pr__res_high_po w=0.35 l=2000 $ RF2 segment
@@ -105,7 +105,7 @@ XCF17 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF18 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF19 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
 XCF20 VREF GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter unit
-XMBY VF BY VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ bypass of RF2 from power-up until the timer runs out, a few kohm against 36 pF
+XMBY VF BY VREF GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ bypass of RF2 from the end of the kick until the timer runs out, a few kohm against 36 pF
 
 * IREF, six core currents
 XMI1 IM VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same W/L as a core unit in a quarter of its length
@@ -126,7 +126,8 @@ XMSU2 SU2 GND SU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=
 XMSU3 SU3 GND SU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMSU4 SU GND SU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMD2 SU S D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode from the tail node, which only a running core lifts, so D1 stays near 1 V
-XMD1 D1 VF GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VF passes about 0.5 V. Its gate is after the first filter stage and not on VR, because VR overshoots to 3.8 V while the kick is on
+XMD1 D1 VF GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VF passes about 0.6 V. Its gate is after the first filter stage and not on VR, because VR overshoots while the kick is on
+XMDH D1 BY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ holds the detector on while the bypass is closed, because closing it drops VF into VREF's 36 pF. Still behind XMD2, so a core that stops lets SU rise again
 XMK VP SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ kick on VP
 
 * bypass timer
@@ -134,6 +135,7 @@ XMBU1 BU1 GND VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as
 XMBU2 BU2 GND BU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMBU3 BU3 GND BU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMBU4 BY GND BU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
+XMBS BY SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ keeps the bypass open while the kick is on, so VREF never sees VR's overshoot and VF alone loads the first stage
 XMBO BY TM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ opens the bypass once TM passes its threshold
 XMTC1 TC1 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ sixteen in series, a core leg's current scaled by about 1/160, so TM ramps at the core's pace
 XMTC2 TC2 VP TC1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ charge segment

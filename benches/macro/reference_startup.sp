@@ -13,6 +13,7 @@ tran 20n 100u 0 100n
 * settle against the last 10 us
 meas tran iref_final avg i(VIREF) from=90u to=100u
 meas tran vref_final avg v(VREF) from=90u to=100u
+meas tran vref_peak max v(VREF) from=0 to=100u
 let iref_error = abs(i(VIREF) / iref_final - 1)
 let vref_error = abs(v(VREF) / vref_final - 1)
 meas tran iref_settled when iref_error=0.1 fall=LAST
@@ -22,7 +23,7 @@ meas tran vref_settled when vref_error=0.02 fall=LAST
 let supply_at_3v0 = 10u * 3.0 / supply
 let iref_settle_us = 1e6 * (iref_settled - supply_at_3v0)
 let vref_settle_us = 1e6 * (vref_settled - supply_at_3v0)
-print iref_settle_us vref_settle_us
+print iref_settle_us vref_settle_us vref_peak
 wrdata reference_startup.txt i(VIREF) v(VREF)
 .endc
 .end
