@@ -632,3 +632,68 @@ its gate from VREF, after the low-pass, which peaks at 1.12 V at most. IREF
 settles within 10 % 4.5 us to 14.9 us after the supply passes 3.0 V at the
 five corners and the two crossings (``reference_startup``), and the detector's
 drain stays below 1.27 V.
+
+Reference overshoot lifted the macro's output at start-up
+---------------------------------------------------------
+
+In the macro's start-up run at ff_hot with 200 pF and no load, VOUT peaked at
+2.11 V against 1.95 V, because VREF peaked at 1.043 V. While the kick holds VP
+low, VR rises far above 0.9 V, and with the bypass closed VREF followed it
+through RF1 alone. The detector on VF saw the same 8.5 us time constant, so
+the kick lasted several microseconds and the core overshot again while VP
+recovered. The cell alone showed the same, with VREF at 1.06 V (ff_hot) and
+1.11 V (ss_cold_5v5).
+
+Two g5v0d10v5 devices now order the start-up:
+
+* XMBS pulls BY to ground while SU is high, so the bypass is open during the
+  kick. VF then carries one MIM unit, follows VR within about 0.4 us, and the
+  detector releases the kick as soon as the core runs. VREF sees only RF2.
+* XMDH, in parallel with the detector and gated from BY, holds SU low while
+  the bypass is closed. Closing the bypass pulls VF down into VREF's 36 pF,
+  which would otherwise turn the detector off and restart the kick. XMDH sits
+  below the cascode XMD2, so SU still rises whenever the core stops and S
+  falls, and XMBS then opens the bypass again.
+
+VREF now charges from below with 8.5 us once the kick ends, and the timer
+opens the bypass as before. Both devices are off in normal operation and
+neither touches VF or VREF, so the operating point, the rejection, the
+noise and the mismatch rows are unchanged. The detector's gate stays below
+0.90 V and its drain below 0.56 V at every corner.
+
+``reference_startup`` prints VREF's peak (vref_peak). Settle times are
+measured from the moment the supply passes 3.0 V, the macro's from the start
+of the ramp.
+
+============  ======  ======  ======  =======  =======  ======  =======
+Corner        VREF    VREF    IREF    Macro    Macro    Macro   CPU per
+              peak    settle  settle  VOUT     VOUT     settle  run (s)
+              (V)     (us)    (us)    peak     peak     error
+                                      200 pF   5 mA     (%)
+                                      (V)      (V)
+============  ======  ======  ======  =======  =======  ======  =======
+tt            0.9015  29.0    7.5     1.8030   1.8030   0.012   28, 37
+ss_cold       0.8995  34.0    8.3     1.7993   1.7993   0.009   27, 34
+ff_hot        0.8970  10.4    3.9     1.7938   1.8075   0.023   116, 56
+ss_cold_5v5   0.8997  32.6    9.3     1.7995   1.7995   0.026   29, 32
+ff_hot_3v0    0.8968  21.5    4.7     1.7936   1.7936   0.019   140, 102
+============  ======  ======  ======  =======  =======  ======  =======
+
+The macro's settle error is the larger of its two loads, and its CPU time is
+given for 200 pF with no load and then for 5 mA. VREF is within 2 % at most
+44 us after the supply starts (ss_cold), and VOUT at most 48 us. At the
+crossings VREF peaks at 0.8976 V (ff_high) and 0.8986 V (ss_low), and settles
+within 2 % 39.5 us and 18.8 us after the supply passes 3.0 V. The noise
+(50.4 uV to 53.0 uV), the rejections (77.0 dB on VREF and 63.3 dB on REF at
+ff_hot_3v0), IREF (11.03 uA to 14.18 uA) and the mismatch and crossing figures
+are those of the table above.
+
+Note that the macro's start-up run still costs 116 s to 140 s of CPU time at
+the two 125 C corners and about 30 s elsewhere, so removing the overshoot did
+not cure it. At ff_hot, 89 s of 97 s for the first 100 us go to the first
+0.6 us of the ramp, with the supply below 0.35 V, at about 25 Newton
+iterations a time step. Over the first 0.2 us ngspice needs 22600 iterations,
+1500 with the reference's IREF replaced by a current source and 31600 with
+its VREF alone replaced, so the cost lies in the IREF path into the shunt's
+reference diode while every device is still off. Moving XMIC's well to VINT
+did not help the whole run (128 s at ff_hot_3v0 with 5 mA).
