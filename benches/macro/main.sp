@@ -14,7 +14,7 @@ VTRAIN VOUT TRAINDRAIN 0
 XTRAINSINK TRAINDRAIN TRAINGATE 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 
 .save i(VSUP) i(VLOAD) i(VTRAIN)
-* Stop at 41 us, because the window from 20 us gave the same rejection as the regulator's from 40 us
+* Stop at 41 us, because a window from 20 us gave the same rejection as one from 40 us at tt and ff_hot_3v0
 .tran 1n 41u 0 5n
 .control
 run
