@@ -697,3 +697,56 @@ iterations a time step. Over the first 0.2 us ngspice needs 22600 iterations,
 its VREF alone replaced, so the cost lies in the IREF path into the shunt's
 reference diode while every device is still off. Moving XMIC's well to VINT
 did not help the whole run (128 s at ff_hot_3v0 with 5 mA).
+
+Start-up run stalled by the reference's input pair at 125 C
+-----------------------------------------------------------
+
+The slow start-up at the two 125 C corners comes from the reference's error
+amplifier, not from its IREF output. The figures below are for ff_hot_3v0
+with 5 mA of load, on copies of ``startup.sp`` cut to 1.4 us or 2 us, where
+the full run spends most of its time. With the reference removed from the
+macro, the 1.4 us run needs 6,040 Newton iterations and 10 s of CPU time,
+against 36,840 iterations and 65 s with it.
+
+While VINT is below about 0.35 V, the input pair's tail and well node S and
+its gate nodes A and B ride a sawtooth of about 10 ns between +1.9 mV and
+-2.1 mV, and the load nodes DA and DB move with them. No other node of the
+macro does this, and each fall would take tens of microamperes, which nothing
+can deliver at this supply, so the cycle is numerical. At zero supply S sees
+only the off tail XMT and the pair, and DA and DB only the pair and the off load diodes,
+so no element sets XMIA's and XMIB's drain-source voltage, and each cycle
+takes the 4000 um2 pair across zero drain-source voltage. The time step
+falls to about 0.8 ns, with about 25 iterations a step and one step in four
+rejected.
+
+The following ideal elements were tried only to locate the cause. Iteration
+counts are given, because the CPU times of runs made side by side do not
+compare.
+
+====================================  ================
+Change (1.4 us run)                   Iterations
+====================================  ================
+none                                  36,840
+reference removed                     6,040
+1 Mohm from S to ground               2,590
+1 Mohm from DA and from DB to ground  7,680
+1 Mohm from DA to DB                  25,130
+1 Mohm from A and from B to ground    26,920
+10 Mohm or 100 Mohm from S to ground  34,600 to 37,740
+1 Mohm from S to VINT                 58,890
+pair's body on VINT                   64,460
+1.8 pF MIM from S to ground           92,370
+====================================  ================
+
+Changes on the IREF path help only in the first 0.3 us and move the stall
+later in the run. Over 2 us, XMIC's body on VINT needs 47,600 iterations,
+1 Mohm across XMIC 45,890 and XMIC shorted 49,140, against 38,690 unchanged.
+
+Over the same 2 us, 1 Mohm from S to ground cuts the run to 2,660 iterations
+and 9 s, so S is the node that stalls the solver. Note that a path to ground
+which cures the stall must conduct about 1 uS at a few millivolts, and in
+operation it would take more than the whole 1 uA tail. A resistor from DA to
+DB would carry nothing in operation, but 1 Mohm there only brings the 2 us
+run to 26,580 iterations, and a 2 Mohm res_high_po to 55,360. No change to
+``reference.spice`` that keeps the reference's figures has been found yet, so
+the cell is unchanged.
