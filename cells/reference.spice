@@ -128,7 +128,9 @@ XMSU4 SU GND SU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0
 XMD2 SU S D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ cascode from the tail node, which only a running core lifts, so D1 stays near 1 V
 XMD1 D1 VF GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ detector, on once VF passes about 0.6 V. Its gate is after the first filter stage and not on VR, because VR overshoots while the kick is on
 XMDH D1 BY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ holds the detector on while the bypass is closed, because closing it drops VF into VREF's 36 pF. Still behind XMD2, so a core that stops lets SU rise again
-XMK VP SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ kick on VP
+XMK VP SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ kick on VP, L 12 um and SU clamped so that it pulls a few uA. A full-strength kick ran every leg at five times its current on a supply that rose in 1 us, and VR's overshoot charged the filter to 1.9 V at ff and 125 C
+XMSC1 SU SU SC GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ two diodes clamp SU near 2 V whatever VINT
+XMSC2 SC SC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ lower clamp diode
 
 * bypass timer
 XMBU1 BU1 GND VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series pull BY up from VINT, as on SU

@@ -750,3 +750,37 @@ DB would carry nothing in operation, but 1 Mohm there only brings the 2 us
 run to 26,580 iterations, and a 2 Mohm res_high_po to 55,360. No change to
 ``reference.spice`` that keeps the reference's figures has been found yet, so
 the cell is unchanged.
+
+VREF overshot when the supply returned from reversal
+----------------------------------------------------
+
+The reverse bench at ff_hot brought the pin from -5.5 V back to 3.6 V in
+10 us, so the supply crossed from 0 V to 3.6 V in about 4 us, and VOUT peaked
+at 2.33 V. No row bounded that peak, because the recovery row took the error
+from 100 us on. VREF had risen to 1.16 V. A scan of the reference alone over
+supply ramps of 0.3 us to 30 us at ff_hot gave VREF peaks of 1.90 V for ramps
+of 1 us or less and 1.29 V at 4 us, against 0.897 V at 10 us. A fast supply
+lifted SU to 4.5 V before the detector woke, so the kick pulled VP to ground,
+every leg ran at five times its current, and VR's overshoot to 2.5 V charged
+both filter stages through the bypass, which closed as soon as the kick ended.
+The kick device is now L = 12 um and two diodes clamp SU near 2 V, so the kick
+pulls a few uA. VREF's peak is now within 1 mV of its final value at every
+corner and every ramp from 0.3 us to 30 us, and the recovery's peak at ff_hot
+is 1.794 V. The reference's start-up bench now also runs a 1 us ramp, and
+vref_peak takes the higher peak. The macro has an own row on the recovery's
+peak (reverse_recovery_peak).
+
+Start-up runs stalled near zero supply at 125 C
+-----------------------------------------------
+
+A start-up run of the macro cost about 200 CPU-seconds at ff_hot_3v0 against
+25 s at tt, and nearly all of it went into the first microsecond, while the
+supply was below 0.35 V. The reference's amplifier tail S and the pair's
+gates hovered within 2 mV of each other and made ngspice step at about 1 ns
+with 25 iterations a step. A path from S to ground cured it in a scratch copy,
+but any path that conducts enough at a few mV would take more than the 1 uA
+tail in operation. The decks that start the macro from a dead supply
+(startup, reverse, slow_ramp, dip) now take node voltages to 100 uV
+(``.option vntol=1e-4``) in place of 1 uV. The run at ff_hot_3v0, 200 pF and
+5 mA fell from 201 to 87 CPU-seconds, with the same peak (1.7936 V) and
+settling error (0.018455 %).

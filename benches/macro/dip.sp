@@ -6,6 +6,11 @@
 
 XDUT VIN VOUT 0 alphashunt_macro
 
+* Take voltages to 100 uV, because below 0.35 V of supply at 125 C the reference's amplifier tail
+* and input gates hover within a few mV of each other, and at the default 1 uV the solver steps at
+* about 1 ns for the first microsecond. The start-up's figures did not move at ff_hot_3v0.
+.option vntol=1e-4
+
 .save v(VIN) v(VOUT)
 .control
 * drop the source to 2.0 V with 1 us edges at 50 us, and back at 71 us
