@@ -133,7 +133,7 @@ XMSC1 SU SU SC GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 
 XMSC2 SC SC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ lower clamp diode
 
 * bypass timer
-XMBU1 BU1 GND VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series pull BY up from VINT, as on SU
+XMBU1 BU1 VP VINT VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ four in series pull BY up from VINT once VP has fallen, so a dead core never closes the bypass. Gated from GND, the chain let BY and the detector's hold latch SU low with the core off under mismatch at ss, 5.5 V and -40 C
 XMBU2 BU2 GND BU1 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMBU3 BU3 GND BU2 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment
 XMBU4 BY GND BU3 VINT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ pull-up segment

@@ -784,3 +784,16 @@ tail in operation. The decks that start the macro from a dead supply
 (``.option vntol=1e-4``) in place of 1 uV. The run at ff_hot_3v0, 200 pF and
 5 mA fell from 201 to 87 CPU-seconds, with the same peak (1.7936 V) and
 settling error (0.018455 %).
+
+Reference held off by its own bypass hold
+-----------------------------------------
+
+With the weaker kick above, one of 30 mismatch samples at ss_cold, 5.5 V and
+-40 C solved to VREF of 36 mV and IREF of 0.37 uA in the reference_dc run. The
+bypass control BY was pulled up from VINT whether the core ran or not, so
+with the core off BY sat at 1.04 V and the detector's hold (XMDH, added so that
+closing the bypass does not restart the kick) held SU at 0.67 V, below the
+kick's threshold. The chain that pulls BY up is now gated from VP, so it acts
+only once the core has pulled VP down. All 30 samples at ss_cold and ff_hot
+now solve to a running core, and the start-up runs and the ramp scan above
+are unchanged.
