@@ -22,7 +22,7 @@ namespace eval events {
     variable project signoff/alphashunt_macro.toml
     variable folder build/events
     variable document doc/supply_events.rst
-    variable cores 2
+    variable cores 4
 }
 
 # Write the configuration that adds the events' benches and rows to the macro's
