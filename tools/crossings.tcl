@@ -199,6 +199,36 @@ proc crossings::figure_text {value} {
     return [format %.4g $value]
 }
 
+# Give one case as a row of the results table
+proc crossings::result_row {case} {
+    lassign $case corner name result
+    if {[dict get $result status] eq "not measured"} {
+        return [list $corner $name - - - - "not measured"]
+    }
+    set unit [dict get $result unit]
+    set conditions [dict get $result conditions]
+    return [list $corner $name [dict get $result limits] [figure_text [dict get $result value]] \
+        [expr {$unit eq "" ? "-" : $unit}] [expr {$conditions eq "" ? "-" : $conditions}] [dict get $result status]]
+}
+
+# Say how many cases missed their limits
+proc crossings::verdict {cases} {
+    set missed [misses $cases]
+    if {[llength $missed] == 0} {
+        return "Every case met its limit."
+    }
+    return "[llength $missed] of [llength $cases] cases did not meet their limits: [join $missed {, }]."
+}
+
+# Name the run's commit, and whether the work tree differed from it
+proc crossings::commit_text {run} {
+    set commit [dict get $run commit]
+    if {[dict get $run dirty]} {
+        append commit ", with uncommitted changes in cells, benches, signoff or tools"
+    }
+    return $commit
+}
+
 # Write the record of the run
 proc crossings::document_text {corners cases run} {
     set corner_rows {}
@@ -210,16 +240,8 @@ proc crossings::document_text {corners cases run} {
     set result_rows {}
     set netlists {}
     foreach case $cases {
-        lassign $case corner name result
-        dict set netlists [dict get $result netlist] 1
-        if {[dict get $result status] eq "not measured"} {
-            lappend result_rows [list $corner $name - - - - "not measured"]
-            continue
-        }
-        set unit [dict get $result unit]
-        set conditions [dict get $result conditions]
-        lappend result_rows [list $corner $name [dict get $result limits] [figure_text [dict get $result value]] \
-            [expr {$unit eq "" ? "-" : $unit}] [expr {$conditions eq "" ? "-" : $conditions}] [dict get $result status]]
+        dict set netlists [dict get [lindex $case 2] netlist] 1
+        lappend result_rows [result_row $case]
     }
     if {[dict keys $netlists] eq "schematic"} {
         set source "the schematic netlists"
@@ -227,16 +249,8 @@ proc crossings::document_text {corners cases run} {
         set source "the netlists that the configuration names, schematic or extracted as signoff sim reported for each row"
     }
 
-    set missed [misses $cases]
-    if {[llength $missed] == 0} {
-        set verdict "Every case met its limit."
-    } else {
-        set verdict "[llength $missed] of [llength $cases] cases did not meet their limits: [join $missed {, }]."
-    }
-    set commit [dict get $run commit]
-    if {[dict get $run dirty]} {
-        append commit ", with uncommitted changes in cells, benches, signoff or tools"
-    }
+    set verdict [verdict $cases]
+    set commit [commit_text $run]
 
     # Assemble paragraphs, tables and literal blocks
     set blocks [list \
@@ -279,42 +293,29 @@ proc crossings::run_sim {command} {
     return $output
 }
 
-proc crossings::main {argv} {
-    variable corners
-    variable rows
-    variable project
-    variable folder
-    variable document
-    variable cores
-
-    if {[llength $argv] != 0} {
-        measure::fail "usage: tclsh tools/crossings.tcl (from the project's root; writes $document)"
-    }
-    if {![file isfile $project]} {
-        measure::fail "no $project here; run from the project's root"
-    }
-
-    # Write and check the configuration
+# Write a configuration into the run's folder and check it, and name it, the signoff version and the commit
+proc crossings::write_config {program folder name text} {
     file mkdir $folder
-    set config [file join $folder alphashunt_crossings.toml]
+    set config [file join $folder $name]
     set channel [open $config w]
-    puts -nonewline $channel [config_text $project $corners]
+    puts -nonewline $channel $text
     close $channel
-    puts "crossings: checking $config"
+    puts "$program: checking $config"
     if {[catch {exec signoff validate $config 2>@1} message]} {
         measure::fail "signoff validate refused $config: $message"
     }
     set version [parse_version [exec signoff --version 2>@1]]
-    lassign [measure::commit {cells benches signoff tools}] commit dirty
+    return [list $config $version {*}[measure::commit {cells benches signoff tools}]]
+}
 
-    # Run each bench at each crossing
+# Run each bench at each corner, keeping what signoff printed, and give the cases of its rows
+proc crossings::run_rows {program config corners rows folder cores} {
     set cases {}
-    foreach corner $corners {
-        set name [lindex $corner 0]
+    foreach name $corners {
         dict for {bench names} $rows {
             set out [file join $folder runs $name $bench]
             set command [list signoff sim -j $cores --out $out $config $bench --corner $name]
-            puts "crossings: $bench at $name"
+            puts "$program: $bench at $name"
             set output [run_sim $command]
             set channel [open $out.txt w]
             puts -nonewline $channel $output
@@ -331,22 +332,51 @@ proc crossings::main {argv} {
             }
         }
     }
+    return $cases
+}
+
+# Write the record, failures too, then fail where a case missed its limit
+proc crossings::record {program document text cases} {
+    set channel [open $document w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "$program: wrote $document"
+
+    set missed [misses $cases]
+    if {[llength $missed] > 0} {
+        measure::fail "[llength $missed] of [llength $cases] cases did not meet their limits: [join $missed {; }]"
+    }
+    puts "$program: all [llength $cases] cases met their limits"
+}
+
+proc crossings::main {argv} {
+    variable corners
+    variable rows
+    variable project
+    variable folder
+    variable document
+    variable cores
+
+    if {[llength $argv] != 0} {
+        measure::fail "usage: tclsh tools/crossings.tcl (from the project's root; writes $document)"
+    }
+    if {![file isfile $project]} {
+        measure::fail "no $project here; run from the project's root"
+    }
+
+    # Write and check the configuration
+    lassign [write_config crossings $folder alphashunt_crossings.toml [config_text $project $corners]] \
+        config version commit dirty
+
+    # Run each bench at each crossing
+    set cases [run_rows crossings $config [lmap corner $corners {lindex $corner 0}] $rows $folder $cores]
 
     # Write the record, failures too
     set run [dict create \
         command "tclsh tools/crossings.tcl" \
         sim "signoff sim -j $cores --out $folder/runs/CORNER/BENCH $config BENCH --corner CORNER" \
         version $version commit $commit dirty $dirty config $config]
-    set channel [open $document w]
-    puts -nonewline $channel [document_text $corners $cases $run]
-    close $channel
-    puts "crossings: wrote $document"
-
-    set missed [misses $cases]
-    if {[llength $missed] > 0} {
-        measure::fail "[llength $missed] of [llength $cases] cases did not meet their limits: [join $missed {; }]"
-    }
-    puts "crossings: all [llength $cases] cases met their limits"
+    record crossings $document [document_text $corners $cases $run] $cases
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -57,29 +57,9 @@ proc events::row_names {events} {
 
 # Write the record of the run
 proc events::document_text {cases run} {
-    set result_rows {}
-    foreach case $cases {
-        lassign $case corner name result
-        if {[dict get $result status] eq "not measured"} {
-            lappend result_rows [list $corner $name - - - - "not measured"]
-            continue
-        }
-        set unit [dict get $result unit]
-        set conditions [dict get $result conditions]
-        lappend result_rows [list $corner $name [dict get $result limits] \
-            [crossings::figure_text [dict get $result value]] [expr {$unit eq "" ? "-" : $unit}] \
-            [expr {$conditions eq "" ? "-" : $conditions}] [dict get $result status]]
-    }
-    set missed [crossings::misses $cases]
-    if {[llength $missed] == 0} {
-        set verdict "Every case met its limit."
-    } else {
-        set verdict "[llength $missed] of [llength $cases] cases did not meet their limits: [join $missed {, }]."
-    }
-    set commit [dict get $run commit]
-    if {[dict get $run dirty]} {
-        append commit ", with uncommitted changes in cells, benches, signoff or tools"
-    }
+    set result_rows [lmap case $cases {crossings::result_row $case}]
+    set verdict [crossings::verdict $cases]
+    set commit [crossings::commit_text $run]
 
     set blocks [list \
         "Supply events\n=============" \
@@ -127,57 +107,18 @@ proc events::main {argv} {
     }
 
     # Write and check the configuration
-    file mkdir $folder
-    set config [file join $folder alphashunt_macro_events.toml]
-    set channel [open $config w]
-    puts -nonewline $channel [config_text $project $events $conditions]
-    close $channel
-    puts "events: checking $config"
-    if {[catch {exec signoff validate $config 2>@1} message]} {
-        measure::fail "signoff validate refused $config: $message"
-    }
-    set version [crossings::parse_version [exec signoff --version 2>@1]]
-    lassign [measure::commit {cells benches signoff tools}] commit dirty
+    lassign [crossings::write_config events $folder alphashunt_macro_events.toml \
+        [config_text $project $events $conditions]] config version commit dirty
 
     # Run each bench at each corner
-    set cases {}
-    foreach corner $corners {
-        dict for {bench names} [row_names $events] {
-            set out [file join $folder runs $corner $bench]
-            set command [list signoff sim -j $cores --out $out $config $bench --corner $corner]
-            puts "events: $bench at $corner"
-            set output [crossings::run_sim $command]
-            set channel [open $out.txt w]
-            puts -nonewline $channel $output
-            close $channel
-            set results [crossings::select [crossings::parse_rows $output] $names $corner]
-            dict for {row result} $results {
-                if {[dict get $result status] eq "not measured"} {
-                    puts "  $row not measured: [dict get $result fault]"
-                } else {
-                    puts [format "  %s %s: %.6g %s (%s)" $row [dict get $result status] \
-                        [dict get $result value] [dict get $result unit] [dict get $result limits]]
-                }
-                lappend cases [list $corner $row $result]
-            }
-        }
-    }
+    set cases [crossings::run_rows events $config $corners [row_names $events] $folder $cores]
 
     # Write the record, failures too
     set run [dict create \
         command "tclsh tools/events.tcl" \
         sim "signoff sim -j $cores --out $folder/runs/CORNER/BENCH $config BENCH --corner CORNER" \
         version $version commit $commit dirty $dirty config $config]
-    set channel [open $document w]
-    puts -nonewline $channel [document_text $cases $run]
-    close $channel
-    puts "events: wrote $document"
-
-    set missed [crossings::misses $cases]
-    if {[llength $missed] > 0} {
-        measure::fail "[llength $missed] of [llength $cases] cases did not meet their limits: [join $missed {; }]"
-    }
-    puts "events: all [llength $cases] cases met their limits"
+    crossings::record events $document [document_text $cases $run] $cases
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
