@@ -797,3 +797,23 @@ kick's threshold. The chain that pulls BY up is now gated from VP, so it acts
 only once the core has pulled VP down. All 30 samples at ss_cold and ff_hot
 now solve to a running core, and the start-up runs and the ramp scan above
 are unchanged.
+
+Macro over its share of CI's time
+---------------------------------
+
+The first whole run of the macro's configuration took 60 CPU-minutes against
+the 40 that CI can spare beside the regulator. Per run, the macro's start-up
+cost 50 s to 150 s (the 125 C corners stalled near zero supply, see above),
+the reversed pin 60 s, the main train 80 s, and each of the 66 dc runs 8 s,
+most of it the operating point. The runs were cut where a run of every
+condition showed that a condition did not decide the figure. The start-up rows
+run at 200 pF only (0 pF moved the peak and the settling by less than 1 mV
+but at ff_hot with 5 mA, where 200 pF was higher), the loop rows at 200 pF
+only (the least voltage-loop margin at every corner and load, and the current
+loop moved by less than 0.1 %), the reversed pin at one load (the load is off
+while the pin is reversed), the reference's mismatch rows at 3.0 V only (VREF
+moves by 0.1 mV over the supply), and the main train's window starts at 20 us
+(the same figure as from 40 us at tt and ff_hot_3v0). A 10 ns step limit on
+the main train would have saved a third more, but it moved the figure by
+0.3 dB in the optimistic direction, so it was not taken. CI prints the CPU
+time of each configuration, and the README records it.
