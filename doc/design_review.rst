@@ -229,9 +229,9 @@ rows of ``signoff/alphashunt_macro.toml``.
        and the decks include the macro's top level. The macro's new routes
        (VINT, VREF, IREF) carry estimated wire loads beside the schematic-only
        cells.
-     - Own rows extracted_BENCH print 1 when each bench's netlist holds the
-       extracted core. Row psr on the macro, compared with the regulator's
-       38.8 dB at ff_hot_3v0 in the README.
+     - Own rows extracted_BENCH hold each bench's core_extracted figure to 1.
+       Row psr on the macro gives 37.6 dB at ff_hot_3v0 against the
+       regulator's 38.8 dB (CI run at 51aef21, extracted core).
    * - M3
      - Code 31 on a high part reached 1.95 V with a 0.35 % trim step.
      - major

@@ -115,12 +115,24 @@ Pass the measurement code's tests (this is what CI calls, with the whole sign-of
 `make signoff` runs the whole sign-off of the regulator. Every target that runs
 a bench first builds the core layout and, where a bench needs it, the compiled
 model, whenever either is missing or older than its source, so a fresh clone
-can run `make sim` at once. CI (`bash .ci/run`)
-runs the tests, builds the layout and the model, and runs both
-configurations whole. On a clean clone at 5ba46ce it took 21 min 24 s on 8
-cores (324 passed, 0 failed), of which the regulator's 39 rows over five
-corners and mismatch took about 18 min, its two planted faults 75 s, and the
-core's DRC, LVS, extraction, psr and layout fault about 2 min.
+can run `make sim` at once. CI (`bash .ci/run`) runs the tests, builds the
+layout and the model, and runs every configuration in signoff/ whole (the
+regulator, its core, the macro and the macro's reference at its crossings). It
+prints the user plus system time of each step and of the whole run, which must
+stay under 200 CPU-minutes so that a machine with two cores still finishes
+inside CI's 120 minutes. On a clean clone at 51aef21 it took 31 min 42 s on 8
+cores, while `make events` shared the machine (356 passed, 0 failed), and
+186.7 CPU-minutes:
+
+| Step | CPU-minutes |
+|---|---|
+| make test | 0.5 |
+| make layout model | 0.1 |
+| signoff run signoff/alphashunt.toml | 149.3 |
+| signoff run signoff/alphashunt_core.toml | 2.2 |
+| signoff run signoff/alphashunt_macro.toml | 34.5 |
+| signoff run signoff/alphashunt_reference.toml | 0.1 |
+
 `make crossings` runs the psr, emission, step and loop benches once at the
 crossings of process, passives and supply that the five corners leave out, and
 records the result in doc/crossings.rst. It is not part of CI, takes about two
@@ -189,6 +201,133 @@ Results of `signoff run signoff/alphashunt_core.toml`:
 The schematic's nf and junction areas follow the fingers drawn. The dummy
 fingers, whose three terminals share one net, are dropped by LVS and kept in
 the extracted netlist.
+
+## The macro
+
+alphashunt_macro is the view that a chip integrates. It wraps the regulator's
+blocks with a reverse-supply switch and an on-chip reference, so it needs only
+VIN, VOUT and GND. The regulator with bench references stays as it is, with its
+locked configuration.
+
+```
+ pin VIN --- reverse_switch --- VINT ---+------------------+---------------------------+
+                                        |                  |                           |
+                                    reference        source, current_gm,         bottom plates of
+                                  VREF 0.9 V, IREF    startup (on VINT)           CDEC and CCAS
+                                        |
+                                        +--- VREF, IREF ---> voltage_ota, shunt
+ VOUT ---------------------------------------------------- rail, output_cap, divider -> FB
+```
+
+| Port | Range | Description |
+|---|---|---|
+| VIN | -5.5 V to 5.5 V, regulating from 3.0 V | Supply pin, through 2 ohm and 2 nH |
+| VOUT | 1.80 V, 0 to 5 mA, 0 to 200 pF | Regulated core rail |
+| GND | 0 V | Ground and substrate |
+
+The reverse switch (cells/reverse_switch.spice) is a series pfet_g5v0d10v5
+(W/L 2400/0.5) from the pin to VINT with its gate on GND. Its well is held on
+the pin by a small PMOS gated from GND, and on VINT by one gated from the pin
+when the pin is reversed. A third small PMOS, also gated from the pin, ties VINT
+to ground while the pin is reversed, because nothing else holds it there. The
+reference (cells/reference.spice) is a bandgap on the kit's vertical PNP
+(pnp_05v5_W3p40L3p40, 1 to 24 in a 5 by 5 array) with g5v0d10v5 mirrors and
+its own start-up, supplied from VINT. It gives VREF through a two-stage
+low-pass whose 8 Mohm stage is bypassed until the core has settled, and it
+sources IREF (about 12.4 uA at tt) into the shunt's reference diode. IREF is
+made from a voltage that follows res_high_po's temperature coefficient across
+a res_high_po, so its spread is mostly the resistor's. The macro's top level
+is cells/alphashunt_macro.spice, and its new routes (VINT, VREF, IREF) carry
+estimated wire loads beside the schematic-only cells.
+
+Run any bench of the macro at one corner, or its whole sign-off:
+
+    make bench CONFIG=signoff/alphashunt_macro.toml BENCH=startup CORNER=ff_hot
+    make signoff CONFIG=signoff/alphashunt_macro.toml
+
+`make events` runs a 1 ms supply ramp and a dip of the supply to 2.0 V for
+20 us at the five corners, outside CI, and records the result in
+doc/supply_events.rst.
+
+### Results of the macro
+
+The figures below come from CI's run of 51aef21 with signoff 1.6c, from
+`signoff run signoff/alphashunt_macro.toml` over the five corners of the
+regulator's lock. The configuration lists leaf cells only: the core with its
+layout key, simulated from its extraction (capacitance only), and the reverse
+switch, the reference, the divider and the start-up as schematics with
+estimated wire loads. Every bench of the macro prints core_extracted, which is 1
+when its run's netlist holds the extracted core, and its own row holds it to
+1. The reference's benches simulate the reference alone, loaded by a copy of
+the shunt's reference diode. Each figure is the worst over the corners and
+conditions of its row. doc/datasheet.md gives every row.
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| Load edges kept off the supply pin, 1 MHz train, tt | at least 20 dB | 39.2 dB | tt |
+| Load edges kept off the supply pin, every corner | at least 20 dB | 33.2 dB | ff_hot_3v0 |
+| Output over 0 to 5 mA and 3.0 V to 5.5 V, untrimmed | 1.728 V to 1.872 V | 1.7938 V to 1.8033 V | ff_hot, tt |
+| Output, 3 sigma of 30 mismatch samples, untrimmed | 1.728 V to 1.872 V | 1.7624 V to 1.8368 V | ff_hot, ss_cold |
+| Supply rejection, DC to 100 MHz, 1 mA | at least 30 dB (stretch 40 dB) | 37.6 dB | ff_hot_3v0, 0 pF |
+| Emission, 1 MHz to 100 MHz | at most -20 dB (stretch -26 dB) | -31.9 dB | ff_hot_3v0, 5 mA, 200 pF |
+| Voltage loop phase margin | at least 45 deg | 63.9 deg | ff_hot_3v0, 0.1 mA, 200 pF |
+| Current loop phase margin | at least 60 deg | 67.4 deg | ss_cold_5v5, 5 mA, 200 pF |
+| Current loop crossover | at most 100 kHz | 62.3 kHz | ff_hot, 5 mA, 200 pF |
+| Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.035 % | ff_hot, 0 mA |
+| Output peak at start-up | at most 1.95 V | 1.803 V | tt |
+| Input current at zero load, with the reference | at most 700 uA | 675 uA | ff_hot |
+| Least shunt current on the load ramp, at the lowest IREF | at least 50 uA | 64.1 uA | ss_cold, 200 pF |
+| Output noise, 10 Hz to 100 kHz | at most 150 uV rms | 122 uV rms | ff_hot |
+| VREF, 3 sigma of 30 samples, -40 C to 125 C | 0.882 V to 0.918 V | 0.8830 V to 0.9154 V | ff_hot, ss_cold |
+| IREF, every corner, -40 C to 125 C, 3.0 V to 5.5 V | 10 uA to 16 uA | 11.03 uA to 14.18 uA | ss_cold, ff_hot |
+| IREF, 3 sigma of 30 samples | 10 uA to 16 uA | 10.80 uA to 14.36 uA | ss_cold, ff_hot |
+| IREF at the ss_low and ff_high crossings | 10 uA to 16 uA | 10.57 uA to 14.78 uA | ff_high, ss_low |
+| VREF and REF below VINT, DC to 100 MHz | at least 66 dB and 60 dB | 77.0 dB and 63.4 dB | ff_hot_3v0 |
+| IREF within 10 % after the supply passes 3.0 V | at most 20 us | 10.4 us | ss_cold_5v5 |
+| VREF's peak at start-up, 10 us and 1 us ramps | at most 0.918 V | 0.9016 V | tt |
+| Pin current, pin at -5.5 V | at most 10 uA | 42 nA | ff_hot |
+| Output, pin at -5.5 V | at least -0.3 V | -0.46 uV | ff_hot |
+| Recovery once the pin returns to 3.6 V, and its peak | at most 2 %, at most 1.95 V | 0.35 %, 1.803 V | ff_hot, tt |
+| Margin of the 1.8 V and the 5 V devices, forward | at least 0 V | 0.147 V and 0.8 mV | tt, ss_cold_5v5 |
+| Margin of the 1.8 V and the 5 V devices, pin reversed | at least 0 V | 1.95 V and 0 V | every corner |
+| Drop across the reverse switch, 3.0 V and 5 mA | at most 30 mV | 20.7 mV | ff_hot |
+| Vsd margin of M1 and of M1C behind the switch | at least 0 V | 0.190 V and 0.022 V | ss_cold, ff_hot_3v0 |
+| Current into VOUT held at 1.8 V with the pin at 0 V | none yet | 29.5 mA to 43.4 mA | every corner |
+
+Every row is met, and `signoff run signoff/alphashunt_macro.toml` gives
+SIGNOFF PASS with its planted fault (the reference's PNP ratio lost, which
+takes IREF to 4.9 uA) caught by the iref_min row. The stretch rejection of
+40 dB is missed at 37.6 dB, and the stretch emission of -26 dB is met. The
+macro's rejection at ff_hot_3v0 is 1.2 dB under the regulator's 38.8 dB, a
+little more than the 1 dB that the plan allowed for the reference, because REF
+is only 63.4 dB below VINT there. `signoff run
+signoff/alphashunt_reference.toml` (SIGNOFF PASS) runs the reference at the
+ss_low and ff_high crossings, which the five corners leave out.
+
+The macro's configuration took 34.5 CPU-minutes in that run. The table gives
+each bench's runs and the sum of their run times (wall time of single-threaded
+ngspice runs, 8 at a time, while `make events` shared the machine, so the sum
+is above the CPU time). The overstress check runs as a command and is not
+timed by run.
+
+| Bench | Runs | Run time (s) |
+|---|---|---|
+| dc | 66 | 790 |
+| startup | 10 | 459 |
+| reverse | 5 | 441 |
+| main | 5 | 408 |
+| loop | 10 | 185 |
+| emission | 20 | 121 |
+| reference_dc | 210 | 88 |
+| psr | 10 | 77 |
+| ramp | 2 | 63 |
+| headroom | 5 | 45 |
+| noise | 5 | 38 |
+| backfeed | 5 | 21 |
+| reference_startup, reference_noise, reference_psr, resistor_noise | 20 | 18 |
+
+The reverse switch, the reference and the new routes are not drawn yet, and the
+trim is not built. Both stand on signoff/pending as parts not built.
 
 ## Tools
 
