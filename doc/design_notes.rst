@@ -817,3 +817,21 @@ moves by 0.1 mV over the supply), and the main train's window starts at 20 us
 the main train would have saved a third more, but it moved the figure by
 0.3 dB in the optimistic direction, so it was not taken. CI prints the CPU
 time of each configuration, and the README records it.
+
+Output slow to settle after a 1 ms supply ramp
+----------------------------------------------
+
+``make events`` at e3fdda5 ran the 1 ms supply ramp and the dip to 2.0 V on
+the macro. The dip met both its rows at tt, ss_cold, ff_hot and ss_cold_5v5
+(peak 1.865 V at most, back within 0.76 % at most). On the 1 ms ramp the
+output was still 2.24 % low at tt and 8.26 % low at ff_hot from 100 us after
+the pin passed 3.0 V (1.772 V at 1.2 ms at tt), while ss_cold and ss_cold_5v5
+met the 2 % row. The reference alone on a 1 ms ramp at tt shows why: the
+bypass timer opens the 8 Mohm stage at 558 us, with VINT at 2.0 V and the core
+not yet at its final level, and VREF then follows VR with the 290 us time
+constant of the slow stage (0.878 V at 1 ms, 0.890 V at 1.2 ms, 0.898 V at
+1.6 ms). No fix has been tried yet. The timer could be held until VINT has
+risen, or the bypass could close again while VF and VREF differ. The run was
+stopped at ff_hot_3v0, where one 1 ms ramp had taken 13 CPU-minutes because the
+supply stays below 0.35 V for 117 us at 125 C, so doc/supply_events.rst is not
+written yet. All three items stand on the pending list.

@@ -247,7 +247,12 @@ Run any bench of the macro at one corner, or its whole sign-off:
 
 `make events` runs a 1 ms supply ramp and a dip of the supply to 2.0 V for
 20 us at the five corners, outside CI, and records the result in
-doc/supply_events.rst.
+doc/supply_events.rst once every case has run. Its run at e3fdda5 was stopped
+at ff_hot_3v0, where one 1 ms ramp had taken 13 CPU-minutes, so that record is
+not written yet. The dip met its rows at the four corners that ran, and the
+1 ms ramp missed its settling row at tt (2.24 %) and ff_hot (8.26 %), because
+the reference's filter bypass opens before the supply has risen. Both stand on
+signoff/pending, and the design notes give the cause.
 
 ### Results of the macro
 

@@ -205,7 +205,7 @@ If you hold VOUT up from outside while the pin is at 0 V, current flows back fro
 
 ### Reference
 
-VREF and IREF come from one bandgap core on the kit's vertical PNP. IREF follows res_high_po's temperature coefficient, so its spread over the corners is mostly the resistor's own 12.5 %. The IREF window is 10 uA to 16 uA, and below 10 uA a 150 uA load step would leave the shunt under 100 uA. The 8 Mohm stage of VREF's low-pass is bypassed from the end of the start-up kick until a timer runs out, so VREF reaches 0.9 V within about 35 us of the supply passing 3.0 V and then sees a pole near 550 Hz, which sets its noise.
+VREF and IREF come from one bandgap core on the kit's vertical PNP. IREF follows res_high_po's temperature coefficient, so its spread over the corners is mostly the resistor's own 12.5 %. The IREF window is 10 uA to 16 uA, and below 10 uA a 150 uA load step would leave the shunt under 100 uA. The 8 Mohm stage of VREF's low-pass is bypassed from the end of the start-up kick until a timer runs out, so VREF reaches 0.9 V within about 35 us of the supply passing 3.0 V and then sees a pole near 550 Hz, which sets its noise. On a slow supply ramp the timer runs out before the supply has risen, and VREF then creeps to its final value through the slow stage. After a 1 ms ramp the output was still 2.24 % low at tt and 8.26 % low at ff_hot 100 us after the supply passed 3.0 V (`make events` at e3fdda5, stopped before ff_hot_3v0), so you should allow about 1 ms more for the rail to settle if your supply rises that slowly. A dip of the supply to 2.0 V for 20 us left the output within 0.76 % of its value 100 us after the supply returned, with a peak of 1.865 V.
 
 The table gives VREF and IREF on the nominal cells at 3.0 V, from the reference_dc runs of the CI run at 51aef21. The corner sets the process and the passives, and the temperature is swept. VREF moves by 0.1 mV from 3.0 V to 5.5 V.
 
