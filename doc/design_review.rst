@@ -250,7 +250,9 @@ rows of ``signoff/alphashunt_macro.toml``.
        README records it. The macro's mismatch rows run at the corner where
        each is worst, with the reason beside the row. The 1 ms supply ramp
        and the supply dip run outside CI (``make events``).
-     - CI's log, and doc/supply_events.rst
+     - CI's log. ``make events`` runs the ramp and the dip, and its first
+       run is recorded in the design notes (it was stopped before its record
+       was written, which stands on the pending list).
    * - M6
      - VREF's rejection of 60 dB would cost up to 1.4 dB of the macro's
        supply rejection at the regulator's 38.8 dB.
