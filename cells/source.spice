@@ -5,7 +5,14 @@
 XM1 MID GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2400 l=2 nf=96 ad=696 as=696 pd=4855.68 ps=4855.68 $ W/L 1200 keeps its saturation voltage near 0.49 V at 5.35 mA at ff 125 C, L 2 um because gds1 times the motion of MID is most of Y1
 
 * cascode in its own well
-XM1C VOUT VCAS MID MID sky130_fd_pr__pfet_g5v0d10v5 w=3300 l=1 nf=120 ad=957 as=957 pd=6669.6 ps=6669.6 $ W/L 3300 leaves 0.25 V of saturation voltage at ff 125 C, L 1 um for gain at 0.5 V across it, body on its source so its well current stays in the rail path
+XM1C VOUT VCASG MID MID sky130_fd_pr__pfet_g5v0d10v5 w=3300 l=1 nf=120 ad=957 as=957 pd=6669.6 ps=6669.6 $ W/L 3300 leaves 0.25 V of saturation voltage at ff 125 C, L 1 um for gain at 0.5 V across it, body on its source so its well current stays in the rail path
+
+* cascode gate stopper
+* With its gate held to VIN, the cascode is a follower from VIN into MID's capacitance, and near the
+* pin's resonance with the bond wire (about 2 GHz) it draws a negative conductance from VIN that grows
+* with its current. The resistor lets the gate follow MID there. Its pole with the cascode's Cgs lies
+* near 200 MHz, above the band where the supply rejection is held.
+XRG VCAS VCASG GND sky130_fd_pr__res_high_po w=5.73 l=1 $ 130 ohm; 30 ohm to 300 ohm all damp the pin at every corner
 
 * cascode bias, a drop below VIN that tracks the cascode's threshold
 XMCD VCAS VCAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ 1.71 V at ff 125 C to 1.92 V at ss -40 C on 3 uA, centred in the window that saturates both M1 and M1C at 3.0 V

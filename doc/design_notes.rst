@@ -835,3 +835,33 @@ risen, or the bypass could close again while VF and VREF differ. The run was
 stopped at ff_hot_3v0, where one 1 ms ramp had taken 13 CPU-minutes because the
 supply stays below 0.35 V for 117 us at 125 C, so doc/supply_events.rst is not
 written yet. All three items stand on the pending list.
+
+Supply pin oscillating near 1.8 GHz
+-----------------------------------
+
+With the extracted core, the impedance at VIN with the supply's 2 ohm and
+2 nH in place peaked at 1.78 GHz to 1.84 GHz with a negative real part from
+about 2 mA of load at tt, ss_cold, ss_cold_5v5 and ff_hot (-1.21 kohm at tt
+and 5 mA, -6.86 kohm at ss_cold and 2 mA, pin bench before the fix). A 1 mA,
+1 ns kick into VIN at tt and 5 mA grew 68 times in 50 ns (kick bench). The
+benches before had stopped at 100 MHz, and the transients' steps could not
+resolve the mode. The extraction adds about 2.3 pF at VIN, which brought the
+pin's resonance down from about 2.7 GHz into the band where the source draws
+a negative conductance.
+
+With VIN driven directly, the chip's admittance at 1.8 GHz was -4.7 mS at tt
+and 5 mA. Tying GATE to VIN with an ideal 1 nF left it at -4.7 mS, tying VCAS
+to VIN made it -6.0 mS, and 5 pF more from MID to ground made it -8.0 mS. The
+cascode M1C, its gate held to VIN by CCAS, is a source follower from VIN into
+MID's capacitance (its own well, M1's drain), and such a follower draws
+-w^2 Cgs C_MID gm / (gm^2 + w^2 C^2) from its gate, which grows with its
+current. A resistor between VCAS and M1C's gates lets the gate follow MID at
+that frequency. On the extracted netlist with the resistor added, 30 ohm,
+100 ohm and 300 ohm each turned every corner and load positive (98 ohm to
+231 ohm at the peak), and 130 ohm of res_high_po moved psr and emission by
+less than 0.2 dB. The drawn stopper (5.73 um by 1 um, 130 ohm) gives 125 ohm
+to 167 ohm at the peak at every corner, load and capacitance, with the peak
+near 2.1 GHz, and the kick now decays to 1.5e-6 of its early swing at worst
+(signoff sim of the pin and kick benches, extracted core). The macro, whose
+switch ahead of VINT already damped the pin, gives 54 ohm to 78 ohm near
+1.36 GHz.

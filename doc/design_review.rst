@@ -272,3 +272,22 @@ rows of ``signoff/alphashunt_macro.toml``.
      - minor
      - A resistor of about 1 Mohm from tap 16 to FB.
      - The trim is not built yet. It stands on the pending list.
+
+Review of the supply pin
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Extracted core, 2 mA to 5 mA: VIN's 1.8 GHz resonance undamped, the
+       cascode follower's negative conductance.
+     - blocker
+     - 130 ohm gate stopper on M1C.
+     - Own rows pin_damping and pin_kick, and pin_damping on the macro

@@ -8,6 +8,7 @@ set sizes {
     source      XMCD    0.42  2    1
     source      XMCN    2     1    1
     source      XMCR    12    2    3
+    source      XRG     5.73  1    1
     current_gm  XMBN1   4     2    1
     current_gm  XMBN2   4     2    1
     current_gm  XMBC    10    1    1
@@ -700,6 +701,12 @@ proc filter_column {x y} {
         [list vcas_sink nfet $w $l $nf [alternate $nf CASLOW GND] [lrepeat $nf REF] GND] \
     ] -gap 2.5 -side e]
 
+    # Draw the cascode's gate stopper. Its bars cross the source's channel to VCAS and VCASG, so
+    # it sits where they pass between the source's bars.
+    lassign $::size($cell,XRG) width length stripes
+    set y [band $x [expr {$y + 0.4}] [list [list gate_stopper res $width $length $stripes {VCAS VCASG} GND]] \
+        -gap 2.5 -side e]
+
     # Draw CFILT, its top plate strapped to TA1's channel and its bottom plate to the source's
     # GND track through the contact strip on the unit's right edge. The strap to the top plate
     # runs 0.7 um below it, because a lone unit's plate does not reach down to its bus.
@@ -726,7 +733,7 @@ proc source_bands {x y} {
     foreach row {a b} {
         set y [band $x [expr {$y + 1.0}] [list \
             [list m1_$row phv $w1 $l1 $half1 [alternate $half1 VIN MID] [lrepeat $half1 GATE] VIN] \
-            [list m1c_$row phv $w2 $l2 $half2 [alternate $half2 MID VOUT] [lrepeat $half2 VCAS] MID] \
+            [list m1c_$row phv $w2 $l2 $half2 [alternate $half2 MID VOUT] [lrepeat $half2 VCASG] MID] \
         ] -wide {VIN 1.5 MID 1.5 VOUT 1.5 GATE 1.0}]
     }
     guard GND [expr {$x - 0.6}] $ring_y [expr {$::xmax + 1.0}] [expr {$y + 0.3}]
@@ -771,7 +778,7 @@ if {[catch {
     puts "drawing the filter column and the source"
     set x_filter [expr {$x + 1.2}]
     set x [channel right [expr {$x_filter + $mim_unit + 3.36}] {{VIN 2.0} {GATE 1.0} {GND 1.0}
-        {MID 2.0} {VOUT 2.0} VCAS CASLOW VB REF}]
+        {MID 2.0} {VOUT 2.0} VCAS VCASG CASLOW VB REF}]
     set xmax 0
     set top(filter) [filter_column $x_filter 0]
     if {$xmax > [lindex $track(right,VIN) 0] - 1.5} {

@@ -350,10 +350,10 @@ x1 a vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 x2 high vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1
 x3 xs_mid gate high high sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
 x4 high gate xs_mid high sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
-x5 out xs_vcas xs_mid xs_mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
-x6 xs_mid xs_vcas out xs_mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
+x5 out xs_vcasg xs_mid xs_mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
+x6 xs_mid xs_vcasg out xs_mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
 vgate gate vss 1.8
-vcascode xs_vcas vss 1.6
+vcascode xs_vcasg vss 1.6
 vmid xs_mid vss 2.6
 vout out vss 1.8
 .ends

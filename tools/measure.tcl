@@ -24,9 +24,10 @@ namespace eval measure {
     variable source_pair {m1 xm1 m1c xm1c}
 
     # A flat extracted netlist keeps neither name. There the pair is every finger with a drain or
-    # source on the source cell's inner net MID, and the cascode's fingers have the gate on VCAS.
+    # source on the source cell's inner net MID, and the cascode's fingers have the gate on VCASG,
+    # behind the gate stopper.
     variable source_mid mid
-    variable source_vcas vcas
+    variable source_vcas vcasg
 
     # Mark the device table in the overstress listing
     variable table_begin overstress_table_begin

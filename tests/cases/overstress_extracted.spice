@@ -2,8 +2,8 @@
 .subckt alphashunt_core VIN VOUT GATE FB SENSEGM GND
 X0 x1_mid GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=2
 X1 VIN GATE x1_mid VIN sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=2
-X2 VOUT x1_vcas x1_mid x1_mid sky130_fd_pr__pfet_g5v0d10v5 ad=3.9875 pd=27.79 as=3.9875 ps=27.79 w=27.5 l=1
-X3 x1_mid x1_vcas VOUT x1_mid sky130_fd_pr__pfet_g5v0d10v5 ad=3.9875 pd=27.79
+X2 VOUT x1_vcasg x1_mid x1_mid sky130_fd_pr__pfet_g5v0d10v5 ad=3.9875 pd=27.79 as=3.9875 ps=27.79 w=27.5 l=1
+X3 x1_mid x1_vcasg VOUT x1_mid sky130_fd_pr__pfet_g5v0d10v5 ad=3.9875 pd=27.79
 + as=3.9875 ps=27.79 w=27.5 l=1
 X4 x4_tail FB x4_foldfb GND sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5
 X5 x1_mid x1_mid x1_mid x1_mid sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=2
