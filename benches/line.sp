@@ -11,6 +11,9 @@ XDUT VIN VOUT VREF IREF 0 alphashunt
 .csparam linefirst = {linefirst}
 .csparam linesecond = {linesecond}
 
+* start the operating point from the regulated rail at the first supply level
+.nodeset v(xdut.gate)={linefirst-1.6}
+
 .save v(VIN) v(VOUT)
 .control
 set num_threads=1
