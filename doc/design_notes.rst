@@ -865,3 +865,10 @@ near 2.1 GHz, and the kick now decays to 1.5e-6 of its early swing at worst
 (signoff sim of the pin and kick benches, extracted core). The macro, whose
 switch ahead of VINT already damped the pin, gives 54 ohm to 78 ohm near
 1.36 GHz.
+
+The first CI run with the stopper (b4e0fe5) failed the line_step row at tt
+and 5 mA with 1.72 V of deviation. The line bench starts at 3.0 V, while the
+shared nodesets put GATE at VIN less 1.6 V for the corner's 3.6 V, and with
+the new node behind the stopper the operating point fell into a dead state
+with the rail at 0.1 V. The bench now sets GATE from its first supply level,
+and the row gives 28 mV at worst (signoff sim, extracted core).
