@@ -872,3 +872,48 @@ shared nodesets put GATE at VIN less 1.6 V for the corner's 3.6 V, and with
 the new node behind the stopper the operating point fell into a dead state
 with the rail at 0.1 V. The bench now sets GATE from its first supply level,
 and the row gives 28 mV at worst (signoff sim, extracted core).
+
+Load step early in the load ramp
+--------------------------------
+
+The ramp bench places its 150 uA step 130 us into the 0 to 5 mA ramp, at
+about 3.5 mA, where the current loop is fast. The ramp_step bench places it
+10, 20, 40 and 80 us into the ramp. At tt with 0 pF the output then moves
+438 mV, 330 mV, 196 mV and 92 mV (signoff sim, extracted core, before any
+change). The current loop is slowest at light load (about 15 kHz at 0.1 mA
+against 70 kHz at 5 mA), so on the 25 uA/us ramp the source lags the load by
+about 150 uA after 10 us and the shunt carries only 100 uA. The step then
+takes M2 to its gate clamp, the voltage loop loses control, and the rail
+falls at the deficit over the output capacitance. The shunt stays near 34 uA
+at the clamp, above the starvation guard's 5 % trip, so the guard never acts,
+and the rail returns only as TA1 catches up. Holding 150 mV needs the shunt
+above about 205 uA before the step, a lag of 45 uA, which takes a crossover
+near 90 kHz at light load. A linear loop cannot give that while it stays at
+or below 100 kHz at ff_hot and 5 mA.
+
+Three changes to the start-up's guard, a schematic-only cell, were tried
+with the row at all five corners or at tt (signoff sim, extracted core):
+
+1. Trip at 30 % (3 uA against the sense copy) and a 20 uA pull-down on
+   GATE through a switch gated by the comparator, off while VOUT is low.
+   The row was met at every corner (111 mV at worst, ff_hot_3v0, 10 us,
+   0 pF), with the rail overshooting to 1.90 V after the rescue at ff_hot
+   and 200 pF. But the operating point at ff_hot_3v0 and 4.85 mA fell into a
+   dead rail at 0.27 V in the step bench, so load_step and
+   load_step_mismatch read 1.56 V and 0.99 V, and the higher trip would put
+   a step's edge onto the pin in every mismatch sample whose shunt sits
+   low, which the design review's trip at 5 % avoids. An ideal nodeset on
+   the switch's nodes did not hold the operating point either.
+2. The same 20 uA pull-down with its sink steered by current (1 uA from the
+   comparator's mirror into a diode, so no switch sits in series), trip
+   left at 5 %: the operating point holds, but the row is unchanged at tt
+   (437.7 mV at 10 us, 0 pF), because the clamp keeps the sensed shunt
+   above the trip while the rail falls.
+3. The steered pull-down with the trip at 20 %, as M2 reaches its clamp:
+   282 mV at tt (10 us, 0 pF), and the dead operating point at ff_hot_3v0
+   and 4.85 mA returned.
+
+None was kept. The row stays on the pending list with the figures of the
+unchanged circuit. The next step is a TA1 whose gain rises for large
+filtered errors, which needs the drawn core to change, or a rescue path
+that acts on the clamp's engagement rather than on the sensed current.
