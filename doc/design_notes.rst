@@ -917,3 +917,10 @@ None was kept. The row stays on the pending list with the figures of the
 unchanged circuit. The next step is a TA1 whose gain rises for large
 filtered errors, which needs the drawn core to change, or a rescue path
 that acts on the clamp's engagement rather than on the sensed current.
+
+The same CI run and the next one also lost the overstress rows at ss_cold
+with no load, whose operating point failed over to a transient one (which
+the overstress check refuses). The macro had met this before and set its
+reference and sense diodes by nodeset. benches/operating.inc now does the
+same, and the overstress rows give the figures they gave before the stopper
+(signoff sim, extracted core).
