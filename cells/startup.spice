@@ -22,7 +22,8 @@ XMC2 EC EC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 
 * release when VOUT is up and the shunt is fed
 XMOK EN OK ED GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ switch, sized to sink far more than the pull-up
-XMD1 ED VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ square law at W/L 1/48 puts the release near 1.55 V of VOUT at 0.5 uA
+XMD1 ED VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ one of two, 0.25 uA each at 10 uA of IREF, the current at which its Vgs does not move with temperature (1.33 V at tt)
+XMD2 ED VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ second detector, so the pair still sinks twice the pull-up at ss and 125 C and releases below 1.6 V at 16 uA of IREF
 
 * GATE pull-down, shared with the M1 replica
 XMPD GATE EN Y GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ takes what the replica leaves of the 3 uA sink, so M1 stops near 7 mA
@@ -50,7 +51,7 @@ CWIRE_RB2 RB2 GND 1f $ REF stack
 CWIRE_PU PU GND 3f $ 30 um from the cascode up to the mirror on the VIN side
 CWIRE_EN EN GND 6f $ 60 um, across the block to the clamp, the switch and both pull-down gates
 CWIRE_EC EC GND 1f $ 10 um between the clamp diodes
-CWIRE_ED ED GND 1f $ 10 um from the switch to the detector
+CWIRE_ED ED GND 2f $ 20 um from the switch along the two detectors
 CWIRE_Y Y GND 2f $ 20 um joining the pull-down, the replica and its cascode
 CWIRE_Z Z GND 1f $ 10 um from the cascode to its sink
 CWIRE_PB PB GND 3f $ 30 um along four mirror gates
