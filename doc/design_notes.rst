@@ -865,3 +865,102 @@ near 2.1 GHz, and the kick now decays to 1.5e-6 of its early swing at worst
 (signoff sim of the pin and kick benches, extracted core). The macro, whose
 switch ahead of VINT already damped the pin, gives 54 ohm to 78 ohm near
 1.36 GHz.
+
+Start-up held GATE at 125 C
+---------------------------
+
+The corner runs took 125 C only at fast process, so a start-up that did not
+let go at slow process and 125 C went unseen. The quiescent bench now takes
+the shunt device's current at zero load from a 50 us transient that starts at
+the operating point, and divides it by 25 times IREF. At ss, 125 C and 5.5 V
+(ss_cold's passives) the regulator gave 325 uA at 10 uA of IREF, a ratio of
+1.30, with EN at 0.73 V. Over 30 mismatch samples there the ratio ran from
+1.00 to 12.8, 10 samples above 1.5, with EN up to 1.37 V. The macro gave
+3.62 mA at its own 11.2 uA, and 29 of 30 samples were above 1.5.
+
+The release path sank the pull-up's 0.5 uA through one nfet_g5v0d10v5 of
+W/L 0.42/20 gated by VOUT. At 0.5 uA that device works far above the current
+at which its Vgs does not move with temperature, so its release voltage rose
+with temperature (1.54 V at -40 C to 1.64 V at 125 C, tt, release bench). Its
+current is nearly linear in Vgs, and a DC sweep of the device alone gave only
+0.47 uA at ss, 125 C and 1.8 V. The pull-up is mirrored from REF and grows with IREF, so at
+slow process and 125 C, or above 11 uA of IREF, EN stayed between 0.7 V and
+2.0 V. XMPD then pulled GATE down until the replica took the 3 uA sink, which
+held M1 near its 6 mA to 7 mA start-up limit, and TA1 could not pull GATE
+back.
+
+A second detector of the same size now stands beside the first. Each carries
+0.25 uA at 10 uA of IREF, which is the current at which their Vgs stays put
+from -40 C to 125 C (1.33 V at tt in the same sweep). The release voltage no longer moves with
+temperature, and the pair still sinks twice the pull-up at ss and 125 C. The
+release now lies lower than the 1.6 V of the first design, because a single
+Vgs cannot hold both a flat temperature curve and a fixed level over 10 uA to
+16 uA of IREF. The earlier release only shortens the start-up pull, and the
+starvation guard still holds GATE down until the shunt is fed.
+
+Every figure below is from ``signoff sim`` with the extracted core, except the
+release bench, which runs the start-up cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Conditions
+     - Before
+     - After
+   * - quiescent
+     - ss, 125 C, 5.5 V, 10 uA
+     - 1.30 (325 uA)
+     - 1.06 (264 uA)
+   * - quiescent
+     - as above, 30 mismatch samples
+     - 1.00 to 12.8
+     - 0.96 to 1.13
+   * - quiescent
+     - ss, 125 C, 5.5 V, IREF 11 uA, 12 uA, 16 uA
+     - 12.7, 13.4, 14.5
+     - 1.058 from 10 uA to 20 uA, 2.56 at 22 uA
+   * - quiescent
+     - ff_hot, IREF 14 uA, 16 uA, 20 uA
+     - 1.30, 12.2, 13.4
+     - 1.046 from 10 uA to 20 uA
+   * - quiescent (macro)
+     - ss, 125 C, 5.5 V
+     - 12.9 (3.62 mA)
+     - 1.06 (296 uA)
+   * - quiescent (macro)
+     - as above, 30 mismatch samples
+     - 1.22 to 13.7
+     - 0.98 to 1.16
+   * - quiescent (macro)
+     - ff_hot
+     - 1.52 (538 uA)
+     - 1.05 (371 uA)
+   * - startup (macro)
+     - ff_hot, zero load, input current
+     - 675 uA
+     - 498 uA
+   * - release
+     - five corners, -40 C and 125 C, 10 uA
+     - 1.47 V to 1.77 V
+     - 1.28 V to 1.45 V
+   * - release
+     - five corners, -40 C and 125 C, 16 uA
+     - 1.63 V to 1.90 V, none at ss and 125 C
+     - 1.40 V to 1.64 V
+   * - release
+     - ss, 125 C, 5.5 V, 16 uA, 30 mismatch samples
+     -
+     - 1.62 V to 1.68 V
+
+The ratio in the quiescent rows reads 1.05 to 1.09 at every corner, because M2
+alone is measured. The regulator's startup rows at the five corners, at ss,
+125 C and 3.0 V, and at ff, -40 C and 5.5 V all hold (peak 1.837 V at most,
+final 1.7997 V at least, input current 331 uA to 339 uA at zero load). The
+step rows at ss_cold and ff_hot, the ramp rows at ss_cold, the dc rows at tt
+and the overstress rows at ff_hot and ss_cold_5v5 hold too. The ramp's mean
+less 3 sigma at ss_cold and 0 pF reads 34.3 uA before and 35.1 uA after, so
+the change leaves the open row ramp_shunt_mismatch where it was. One quiescent
+run takes about 5 CPU-seconds in ngspice on the regulator and 8 CPU-seconds on
+the macro. The five corners and the 30 mismatch samples took 208 CPU-seconds
+and 311 CPU-seconds through ``signoff sim``.

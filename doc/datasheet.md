@@ -10,7 +10,7 @@ A high-impedance g5v0d10v5 PMOS current source (M1 with its cascode M1C) feeds t
 
 The slow current loop makes the source follow the load's average. A 1:25 replica of M2 feeds the sense diode (SENSE), which is compared with the reference diode that IREF feeds (REF). The degenerated transconductor TA1 integrates the difference on GATE until M2 carries 25 times IREF, 250 uA, at any load. The supply pin therefore carries the load's average current and not its edges.
 
-An active clamp holds G low enough that M2 keeps conducting, so the shunt never cuts off during a load step or a load ramp. At power-up the start-up circuit pulls GATE down until VOUT passes about 1.6 V, and it pulls GATE down again if the shunt current starves. The output never rises above 1.95 V, the rating of the 1.8 V devices. The rail carries a 100 pF cap_mim_m3_1 output capacitor.
+An active clamp holds G low enough that M2 keeps conducting, so the shunt never cuts off during a load step or a load ramp. At power-up the start-up circuit pulls GATE down until VOUT passes about 1.3 V to 1.6 V and the shunt is fed, and it pulls GATE down again if the shunt current starves. The output never rises above 1.95 V, the rating of the 1.8 V devices. The rail carries a 100 pF cap_mim_m3_1 output capacitor.
 
 ## Block diagram
 
