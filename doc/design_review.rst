@@ -273,7 +273,7 @@ rows of ``signoff/alphashunt_macro.toml``.
      - A resistor of about 1 Mohm from tap 16 to FB.
      - The trim is not built yet. It stands on the pending list.
 
-Review of the supply pin
+Review of later findings
 ------------------------
 
 .. list-table::
@@ -291,3 +291,15 @@ Review of the supply pin
      - blocker
      - 130 ohm gate stopper on M1C.
      - Own rows pin_damping and pin_kick, and pin_damping on the macro
+   * - P2
+     - A 150 uA step 10 us into the full-range load ramp: the current loop
+       lags 150 uA, M2 reaches its clamp, the output falls 444 mV.
+     - major
+     - None kept after three attempts on the guard.
+     - Own rows ramp_step_deviation, on the pending list
+   * - P3
+     - Slow process, 125 C, 5.5 V: the start-up never lets go of GATE,
+       the shunt reaches 3.1 mA.
+     - major
+     - A second VOUT detector device.
+     - Own rows quiescent_shunt_mismatch and startup_release
