@@ -1023,3 +1023,12 @@ the change leaves the open row ramp_shunt_mismatch where it was. One quiescent
 run takes about 5 CPU-seconds in ngspice on the regulator and 8 CPU-seconds on
 the macro. The five corners and the 30 mismatch samples took 208 CPU-seconds
 and 311 CPU-seconds through ``signoff sim``.
+
+The CI run at 1b2f9ff, with the start-up's release moved down, gave 643 mV at
+ff_hot_3v0 for the step 10 us into the ramp, against 444 mV before. With the
+old release near 1.55 V the start-up re-engaged while the rail drooped and
+pulled GATE down. It now re-engages only near 1.3 V. The same run lost the
+overstress rows at tt with no load to a transient operating point, and the
+overstress deck now allows 1000 Newton steps (itl1), which brings every
+corner back to a direct solution with the figures of before (signoff sim of
+the overstress bench, extracted core).

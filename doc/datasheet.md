@@ -10,7 +10,7 @@ A high-impedance g5v0d10v5 PMOS current source (M1 with its cascode M1C) feeds t
 
 The slow current loop makes the source follow the load's average. A 1:25 replica of M2 feeds the sense diode (SENSE), which is compared with the reference diode that IREF feeds (REF). The degenerated transconductor TA1 integrates the difference on GATE until M2 carries 25 times IREF, 250 uA, at any load. The supply pin therefore carries the load's average current and not its edges.
 
-An active clamp holds G low enough that M2 keeps conducting (about 30 uA at least) during a load step or a load ramp. Note that the clamp does not keep the rail regulated: a 150 uA step that comes within about 40 us of the start of a full-range load ramp takes M2 to the clamp, because the current loop then lags the load by over 100 uA, and the output falls by up to 444 mV (ff_hot_3v0, 0 pF, signoff sim of the ramp_step bench on the extracted core), against the 150 mV limit. Steps 80 us or more into the ramp move it by at most 96 mV. At power-up the start-up circuit pulls GATE down until VOUT passes about 1.3 V to 1.6 V and the shunt is fed, and it pulls GATE down again if the shunt current starves. Within the operating conditions, the output never rises above 1.95 V, the rating of the 1.8 V devices. The rail carries a 100 pF cap_mim_m3_1 output capacitor.
+An active clamp holds G low enough that M2 keeps conducting (about 30 uA at least) during a load step or a load ramp. Note that the clamp does not keep the rail regulated: a 150 uA step that comes within about 40 us of the start of a full-range load ramp takes M2 to the clamp, because the current loop then lags the load by over 100 uA, and the output falls by up to 643 mV (ff_hot_3v0, 0 pF, CI run at 1b2f9ff, extracted core), against the 150 mV limit. Steps 80 us or more into the ramp meet the limit. At power-up the start-up circuit pulls GATE down until VOUT passes about 1.3 V to 1.6 V and the shunt is fed, and it pulls GATE down again if the shunt current starves. Within the operating conditions, the output never rises above 1.95 V, the rating of the 1.8 V devices. The rail carries a 100 pF cap_mim_m3_1 output capacitor.
 
 ## Block diagram
 
