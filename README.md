@@ -31,7 +31,7 @@ oriented ISR design, section 3.1.
 | VIN | 3.0 V to 5.5 V | Input, through 2 ohm and 2 nH of pin and bond wire |
 | VOUT | 1.8 V | Regulated core rail, 0 to 5 mA and 0 to 200 pF of load |
 | VREF | 0.9 V | Reference for the voltage loop |
-| IREF | 10 uA into the pin | Sets the shunt current at 25 times IREF and biases every block |
+| IREF | 10 uA into the pin | Sets the shunt current at 25 times IREF (within 6 % from 10 uA to 20 uA) and biases every block |
 | GND | 0 V | Ground and substrate |
 
 ## Results
@@ -84,11 +84,25 @@ and conditions of its row.
 | Margin of the 5 V devices against 5.5 V (own row) | at least 0 V | 0.7 mV | ff_hot | extracted core |
 | OTA transconductance, block simulation at 1 mA (own row) | at least 80 uS | 103 uS | ff_hot, ff_hot_3v0 | extracted core |
 
-Two rows are open and stand in `signoff/pending` with their figures. The
-source's output admittance misses at the 3.0 V corners, and the least shunt
-current on the ramp misses under mismatch. The design notes record the
-attempts made on both. Every part of the specification is built, so the list
-holds no other item. The stretch row for emission (-26 dB) is met, and the one
+The rows below were added later. Their figures come from CI's run of 1b2f9ff
+(extracted core, worst over the row's corners and conditions).
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Real part of VIN's impedance at its resonant peak, 2 ohm and 2 nH, 0 to 5 mA (own row) | 0 to 1 kohm | 125 ohm to 166 ohm | ff_hot_3v0, 5 mA | extracted core |
+| Growth of a 1 mA, 1 ns kick into VIN, 5 mA (own row) | at most 1 | 1.1e-6 | ff_hot_3v0 | extracted core |
+| 150 uA step 10 to 80 us into the load ramp (own row) | at most 150 mV | 643 mV, open | ff_hot_3v0, 10 us, 0 pF | extracted core |
+| Shunt current at zero load over 25 times IREF (own row) | at most 1.5 | 1.086 | ss_cold_5v5 | extracted core |
+| The same, 30 samples at ss, 125 C, 5.5 V (own row) | at most 1.5 | 0.965 to 1.132 | ss, 125 C | extracted core |
+| VOUT at which the start-up lets go, -40 C to 125 C, 10 and 16 uA of IREF (own rows) | at most 1.7 V | 1.638 V, 1.683 V on 30 samples | ss, 125 C, 16 uA | schematic |
+
+Three rows are open and stand in `signoff/pending` with their figures. The
+source's output admittance misses at the 3.0 V corners, the least shunt
+current on the ramp misses under mismatch, and a load step early in the load
+ramp moves the output too far, because the current loop lags the load there.
+The design notes record the attempts made on each. Every part of the
+specification is built, so the list holds no other item of the regulator. The
+stretch row for emission (-26 dB) is met, and the one
 for rejection (40 dB) is missed at 38.8 dB. The crossings of process, passives
 and supply that the corners leave out are in doc/crossings.rst, where every
 case meets its limit. doc/datasheet.md gives every row with its least,
@@ -98,7 +112,7 @@ The two sign-off commands and their verdicts in that run:
 
 | Command | Verdict |
 |---|---|
-| `signoff run signoff/alphashunt.toml` | SIGNOFF OPEN: 39 rows, 37 met, the two open rows above failed and are on the list; both planted faults caught |
+| `signoff run signoff/alphashunt.toml` | SIGNOFF OPEN at 5ba46ce: 39 rows, 37 met, the two open rows above failed and are on the list; both planted faults caught. At 1b2f9ff the run failed on the overstress rows at tt, whose operating point fell over to a transient one; 25b566e mends the deck, and that whole run was not repeated |
 | `signoff run signoff/alphashunt_core.toml` | SIGNOFF PASS: DRC, LVS, extraction, the core's rejection row and the layout fault |
 
 ## Running it
@@ -120,17 +134,17 @@ layout and the model, and runs every configuration in signoff/ whole (the
 regulator, its core, the macro and the macro's reference at its crossings). It
 prints the user plus system time of each step and of the whole run, which must
 stay under 200 CPU-minutes so that a machine with two cores still finishes
-inside CI's 120 minutes. On a clean clone at 51aef21 it took 31 min 42 s on 8
-cores, while `make events` shared the machine (356 passed, 0 failed), and
-186.7 CPU-minutes:
+inside CI's 120 minutes. On a clean clone at 1b2f9ff it took 46 minutes on 8
+cores, with the machine otherwise idle (355 passed, 1 failed, the overstress
+rows above), and 197.2 CPU-minutes:
 
 | Step | CPU-minutes |
 |---|---|
-| make test | 0.5 |
+| make test | 0.8 |
 | make layout model | 0.1 |
-| signoff run signoff/alphashunt.toml | 149.3 |
+| signoff run signoff/alphashunt.toml | 157.5 |
 | signoff run signoff/alphashunt_core.toml | 2.2 |
-| signoff run signoff/alphashunt_macro.toml | 34.5 |
+| signoff run signoff/alphashunt_macro.toml | 36.5 |
 | signoff run signoff/alphashunt_reference.toml | 0.1 |
 
 `make crossings` runs the psr, emission, step and loop benches once at the
@@ -280,7 +294,7 @@ conditions of its row. doc/datasheet.md gives every row.
 | Current loop crossover | at most 100 kHz | 62.3 kHz | ff_hot, 5 mA, 200 pF |
 | Settling from 100 us after a 10 us supply ramp | at most 2 % | 0.035 % | ff_hot, 0 mA |
 | Output peak at start-up | at most 1.95 V | 1.803 V | tt |
-| Input current at zero load, with the reference | at most 700 uA | 675 uA | ff_hot |
+| Input current at zero load, with the reference | at most 700 uA | 498 uA (CI run at 1b2f9ff) | ff_hot |
 | Least shunt current on the load ramp, at the lowest IREF | at least 50 uA | 64.1 uA | ss_cold, 200 pF |
 | Output noise, 10 Hz to 100 kHz | at most 150 uV rms | 122 uV rms | ff_hot |
 | VREF, 3 sigma of 30 samples, -40 C to 125 C | 0.882 V to 0.918 V | 0.8830 V to 0.9154 V | ff_hot, ss_cold |
