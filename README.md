@@ -313,8 +313,8 @@ conditions of its row. doc/datasheet.md gives every row.
 | Vsd margin of M1 and of M1C behind the switch | at least 0 V | 0.190 V and 0.022 V | ss_cold, ff_hot_3v0 |
 | Current into VOUT held at 1.8 V with the pin at 0 V | none yet | 29.5 mA to 43.4 mA | every corner |
 
-Every row is met, and `signoff run signoff/alphashunt_macro.toml` gives
-SIGNOFF PASS with its planted fault (the reference's PNP ratio lost, which
+In that run every row was met, and `signoff run signoff/alphashunt_macro.toml`
+gave SIGNOFF PASS with its planted fault (the reference's PNP ratio lost, which
 takes IREF to 4.9 uA) caught by the iref_min row. The stretch rejection of
 40 dB is missed at 37.6 dB, and the stretch emission of -26 dB is met. The
 macro's rejection at ff_hot_3v0 is 1.2 dB under the regulator's 38.8 dB, a
@@ -322,6 +322,13 @@ little more than the 1 dB that the plan allowed for the reference, because REF
 is only 63.4 dB below VINT there. `signoff run
 signoff/alphashunt_reference.toml` (SIGNOFF PASS) runs the reference at the
 ss_low and ff_high crossings, which the five corners leave out.
+
+Later rows of the macro, from CI's run of 1b2f9ff: the pin's resonance is
+damped (54 ohm to 78 ohm at its peak), the shunt current at zero load stays
+within 0.976 to 1.162 times 25 x IREF on 30 samples at ss, 125 C and 5.5 V,
+and a 150 uA step 10 us into the load ramp moves the output 481 mV at
+ss_cold against 150 mV. That row is open on the pending list, so the macro's
+configuration now gives SIGNOFF OPEN.
 
 The macro's configuration took 34.5 CPU-minutes in that run. The table gives
 each bench's runs and the sum of their run times (wall time of single-threaded
